@@ -1,13 +1,21 @@
 # Laoris: build, test and demo.
 #   make         the calibration SAR compiled for ngspice's d_cosim (Icarus)
+#   make layout  the gm_cell layout from layout/gm_cell.tcl (Magic) into build/gds/gm_cell.gds
 #   make test    own tests, then `signoff run` on each configuration in signoff/, then the open list
 #   make demo    the whole circuit calibrating at typical: code, time, gain, and a plot
+# Outside CI (long; each writes its record under docs/):
+#   make crossings             the calibrated bench at process x supply x temperature x passives
+#                              and iref +-20 % (docs/crossings.md)
+#   make mismatch-transistor   the calibrated bench and the model bench on the same 20 seeds at tt
+#                              (docs/mismatch-transistor.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl
+
+include layout/layout.mk
 
 rtl: build/rtl/laoris_cal.vvp
 
@@ -23,7 +31,7 @@ synth-check: rtl/laoris_cal.sv
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: rtl synth-check unit
+test: rtl synth-check unit layout
 	@status=0; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  signoff run $$c | tee build/signoff-$$(basename $$c .toml).log || status=1; \
@@ -36,7 +44,10 @@ demo: rtl
 	signoff sim signoff/laoris.toml calibration --corner tt | tee build/demo.log
 	$(PYTHON) benches/plot_calibration.py build/signoff/laoris.sim.calibration build/demo
 
+crossings: rtl
+	$(PYTHON) benches/crossings.py --jobs $$(nproc)
+
 clean:
 	rm -rf build
 
-.PHONY: all rtl synth-check unit test demo clean
+.PHONY: all rtl synth-check unit test demo crossings clean

@@ -6,7 +6,9 @@
 2. calibrated/ac.spice at that code: fc_hz, after the sign check of design review R9; again at
    code 32 for fc_untrimmed_hz (printed for the datasheet, gates nothing).
 3. calibrated/thd.spice: thd_pct, harmonics 2-9 of a 20 Hz, 100 mVpp differential tone.
-4. calibrated/noise.spice: noise_uvrms = onoise_total / |H(10 Hz)|, and inoise_total_uvrms.
+4. calibrated/noise.spice: noise_uvrms = ngspice's inoise_total over 0.5 Hz-1 kHz (the
+   specification's input-referred noise by .noise), and out_noise_referred_uvrms = onoise_total /
+   |H(10 Hz)|, for the datasheet.
 
 signoff runs this once a corner with SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, seed,
 vdd) and SIGNOFF_NETLIST (the cells). Each deck is the header, the cells, the code as .params and
@@ -49,7 +51,20 @@ def code_params(code):
     return ".param " + " ".join("c%d=%d" % (5 - i, b) for i, b in enumerate(bits)) + "\n"
 
 
+def iref_param():
+    """The chip's reference current in nA: 100, or LAORIS_IREF_NA for the crossings run's +-20 %."""
+    v = os.environ.get("LAORIS_IREF_NA", "100")
+    try:
+        x = float(v)
+    except ValueError:
+        raise lm.MeasureError("LAORIS_IREF_NA = %r is not a number" % v)
+    if not 50 <= x <= 200:
+        raise lm.MeasureError("LAORIS_IREF_NA = %g nA is outside 50..200" % x)
+    return ".param iref_na=%g\n" % x
+
+
 def run_deck(d, tag, body, params=""):
+    params = iref_param() + params
     """Header + cells + params + body into d/tag.spice; ngspice -b; the log's text."""
     with open(env("SIGNOFF_HEADER")) as f:
         header = f.read()
@@ -114,8 +129,9 @@ def main():
     print("thd_in_pct = %.4g" % lm.thd_pct(tables, "vi"))
 
     h10 = lm.read_figure(logs["noise"], "h10")
-    print("noise_uvrms = %.4g" % lm.noise_uvrms(lm.read_figure(logs["noise"], "onoise_total_v"), h10))
-    print("inoise_total_uvrms = %.4g" % (1e6 * lm.read_figure(logs["noise"], "inoise_total_v")))
+    print("noise_uvrms = %.4g" % lm.inoise_uvrms(lm.read_figure(logs["noise"], "inoise_total_v")))
+    print("out_noise_referred_uvrms = %.4g"
+          % lm.out_noise_referred_uvrms(lm.read_figure(logs["noise"], "onoise_total_v"), h10))
     return 0
 
 

@@ -4,15 +4,15 @@ Laoris caps: each integrating node's non-MIM capacitance, as a fraction of its M
 * the same proportion on X, OUT and C_R within 1 %, so that the replica tracks the filter.
 * Method: a differential AC current into each node pair at 100 kHz, where the capacitances' 6-9 uS
 * dwarf every cell's output conductance and the loop terms (G^2 / (w C) ~ 2e-11 S); the
-* differential capacitance is Im(i / v) / w. A lone cap_cmim unit and each trimmed piece, measured
-* the same way give this corner's MIM: X 11 units, a 1.0 pF trim and 0.5 pF a side to vss; OUT 5
-* units and a 0.75 pF trim; C_R 4 units.
+* differential capacitance is Im(i / v) / w. A lone cap_cmim unit and X's grounded piece, measured
+* the same way, give this corner's MIM: X 24 units and 0.5 pF a side to vss; OUT 24 units; C_R 2
+* units.
 * nonmim_*_pct is each node's capacitance beyond its drawn MIM (frac_max_pct, the largest: at most
-* 5 %); excess_*_pct is each total beyond its nominal 12, 6, 4 units, whose spread
+* 5 %); excess_*_pct is each total beyond its nominal 24, 24, 2 units, whose spread
 * (frac_spread_pct) must stay within 1 % for the replica to track the filter; fc_cap_err_pct is
 * the cutoff error that the capacitances alone leave after calibration. The circuit runs at code 22 with
 * cal_en = 1, int_rst = 0, chop = 0 (replica ramping, comparator on); 1 MOhm across the replica's
-* plates gives its integrator a DC point in the middle (G Vref R = 1 mV) and no capacitance.
+* plates gives its integrator a DC point in the middle (G Vref/4 R = 0.5 mV) and no capacitance.
 .include circuits/filter.spice
 .include circuits/replica.spice
 .include circuits/laoris.spice
@@ -41,13 +41,7 @@ Ir    xip.b xip.a dc 0 ac 0
 Xcu   cu 0 cap_cmim w=28.87u l=28.87u
 Rcu   cu 0 1g
 Icu   0 cu dc 0 ac 1
-Xct   ct 0 cap_cmim w={c2trim} l={c2trim}  ; C2's trimmed unit alone
-Rct   ct 0 1g
-Ict   0 ct dc 0 ac 1
-Xc1t  c1t 0 cap_cmim w={c1trim} l={c1trim}  ; C1's trimmed unit alone
-Rc1t  c1t 0 1g
-Ic1t  0 c1t dc 0 ac 1
-Xcg   cg 0 cap_cmim w={cgx} l={cgx}     ; one of X's grounded pieces alone
+Xcg   cg 0 cap_cmim w=18.22u l=18.22u   ; one of X's grounded pieces alone
 Rcg   cg 0 1g
 Icg   0 cg dc 0 ac 1
 .control
@@ -55,14 +49,10 @@ set num_threads=1
 op
 ac lin 1 100k 100k
 let cu = imag(1/v(cu))/(2*pi*100e3)
-let ct = imag(1/v(ct))/(2*pi*100e3)
-let c1t = imag(1/v(c1t))/(2*pi*100e3)
 let cg = imag(1/v(cg))/(2*pi*100e3)
-set c1tv = "$&c1t"
 set cgv = "$&cg"
 let cx = imag(1/(v(xip.xfilt.xp) - v(xip.xfilt.xn)))/(2*pi*100e3)
 set cuv = "$&cu"
-set ctv = "$&ct"
 set cxv = "$&cx"
 alter @ix[acmag]=0
 alter @io[acmag]=1
@@ -74,33 +64,29 @@ alter @ir[acmag]=1
 ac lin 1 100k 100k
 let cr = imag(1/(v(xip.a) - v(xip.b)))/(2*pi*100e3)
 let cu = $cuv
-let ct = $ctv
 let cx = $cxv
 let co = $cov
-let c1t = $c1tv
 let cg = $cgv
-* non-MIM: beyond each node's drawn MIM (X 11 units, its trim and half of one grounded piece;
-* OUT 5 units and its trim; C_R 4 units)
-let nx = 100*(cx/(11*cu + c1t + cg/2) - 1)
-let no = 100*(co/(5*cu + ct) - 1)
-let nr = 100*(cr/(4*cu) - 1)
+* non-MIM: beyond each node's drawn MIM (X 24 units and half of one grounded piece; OUT 24 units;
+* C_R 2 units)
+let nx = 100*(cx/(24*cu + cg/2) - 1)
+let no = 100*(co/(24*cu) - 1)
+let nr = 100*(cr/(2*cu) - 1)
 let m1 = (nx + no + abs(nx - no))/2
 let nmax = (m1 + nr + abs(m1 - nr))/2
-* excess: each total over its nominal 12, 6, 4 units (what the calibration transfers)
-let ex = 100*(cx/(12*cu) - 1)
-let eo = 100*(co/(6*cu) - 1)
-let er = 100*(cr/(4*cu) - 1)
+* excess: each total over its nominal 24, 24, 2 units (what the calibration transfers)
+let ex = 100*(cx/(24*cu) - 1)
+let eo = 100*(co/(24*cu) - 1)
+let er = 100*(cr/(2*cu) - 1)
 let m2 = (ex + eo + abs(ex - eo))/2
 let emax = (m2 + er + abs(m2 - er))/2
 let n2 = (ex + eo - abs(ex - eo))/2
 let emin = (n2 + er - abs(n2 - er))/2
 let spread = emax - emin
-* cutoff error from the capacitances alone: w0 / w0_cal = (C_R / 4) / sqrt((C1 / 12) (C2 / 6))
-let fce = 100*((cr/4)/sqrt((cx/12)*(co/6)) - 1)
+* cutoff error from the capacitances alone: w0 / w0_cal = (C_R / 2) / sqrt((C1 / 24) (C2 / 24))
+let fce = 100*((cr/2)/sqrt((cx/24)*(co/24)) - 1)
 let cuf = 1e15*cu
-let ctf = 1e15*ct
 echo "c_unit_ff = $&cuf"
-echo "c_trim_ff = $&ctf"
 echo "nonmim_x_pct = $&nx"
 echo "nonmim_out_pct = $&no"
 echo "nonmim_r_pct = $&nr"

@@ -6,7 +6,8 @@
 - read_figure: a `name = value` line that a deck printed, exactly once.
 - code_from_lines: the SAR's code from the six code-line voltages.
 - check_passband: the sign check of design review R9 (1 Hz gain near 0 dB, phase near 0).
-- noise_uvrms: integrated output noise referred to the input through the passband gain.
+- inoise_uvrms: ngspice's inoise_total (the input-referred noise as .noise defines it) in uVrms.
+- out_noise_referred_uvrms: integrated output noise referred to the input through the passband gain.
 
 Every reader raises MeasureError on a missing, repeated or garbled input: a figure that cannot be
 measured is never a zero.
@@ -15,7 +16,7 @@ import math
 import re
 
 __all__ = ["MeasureError", "parse_fourier", "gain_db", "thd_pct", "read_figure",
-           "code_from_lines", "check_passband", "noise_uvrms"]
+           "code_from_lines", "check_passband", "inoise_uvrms", "out_noise_referred_uvrms"]
 
 
 class MeasureError(Exception):
@@ -134,8 +135,20 @@ def check_passband(gain_1hz_db, phase_1hz_deg, gain_tol_db=1.0, phase_tol_deg=10
     return True
 
 
-def noise_uvrms(onoise_total_v, gain_10hz):
-    """Input-referred noise in uVrms: sqrt(integral of onoise^2) over the passband gain |H(10 Hz)|.
+def inoise_uvrms(inoise_total_v):
+    """The specification's noise figure in uVrms: ngspice's inoise_total, in V.
+
+    inoise_total is already the root of the integral of the input-referred density (the output
+    density over |H(f)| at each frequency); this only checks it and scales it.
+    """
+    if not (inoise_total_v > 0 and math.isfinite(inoise_total_v)):
+        raise MeasureError("inoise_total %r" % inoise_total_v)
+    return 1e6 * inoise_total_v
+
+
+def out_noise_referred_uvrms(onoise_total_v, gain_10hz):
+    """Output noise referred to the input through the passband gain, in uVrms (datasheet only):
+    sqrt(integral of onoise^2) over |H(10 Hz)|.
 
     onoise_total_v is ngspice's onoise_total (already the root of the integral, in V);
     gain_10hz is |v(out) / v(in)| at 10 Hz, a plain ratio (not dB).

@@ -17,12 +17,12 @@
 * nbias_r joins nbias through an NMOS pass switch while cal_en = 1; while cal_en = 0 it is
 * isolated and pulled to vss; the two gates come from a cross-coupled NOR pair with inverter delays
 * in its feedback (break before make both ways: nbias is never tied to vss).
-.subckt dac6 vdd vss iref b5 b4 b3 b2 b1 b0 cal_en nbias nbias_r ibias_cmp
+.subckt dac6 vdd vss iref b5 b4 b3 b2 b1 b0 cal_en nbias pbias nbias_r pbias_r ibias_cmp
 * -- reference: 32 units as one diode at iref (pbias = iref) ---------------------------------
 * 32 units so the reference is the same device as every DAC unit: ratio by count, 3.125 nA each.
 XPr iref iref vdd vdd sg13_lv_pmos w=32u l=8u ng=32   ; 32 units as one 32-finger instance
-* -- 32 fixed units, always on; a permanently-on switch gives them the same drain condition --
-XPf df iref vdd vdd sg13_lv_pmos w=32u l=8u ng=32   ; 32 units as one 32-finger instance
+* -- 8 fixed units, always on; a permanently-on switch gives them the same drain condition --
+XPf df iref vdd vdd sg13_lv_pmos w=8u l=8u ng=8   ; 8 units as one 8-finger instance
 XSf  nbias vss df vdd sg13_lv_pmos w=0.3u l=0.5u    ; always on: the matched twin of a steering switch
 * -- bit 5: 32 units (100 nA), steered to nbias when b5 = 1 ----------------------------
 XP5  d5 iref vdd vdd sg13_lv_pmos w=32u l=8u ng=32   ; 32 units as one 32-finger instance
@@ -54,13 +54,27 @@ XPh0 dhm iref vdd vdd sg13_lv_pmos w=1u l=8u
 XPh1 dh  iref dhm vdd sg13_lv_pmos w=1u l=8u
 XShon  nbias cal_en dh vdd sg13_lv_pmos w=0.3u l=0.5u   ; on when cal_en = 0
 XShoff vss   enb    dh vdd sg13_lv_pmos w=1u l=0.5u   ; dump when cal_en = 1
-* -- comparator bias leg: 10 units (31 nA) from the reference; switched in the comparator (R10).
-* 8 units (25 nA) left the comparator 0.1-0.2 us over its lag budget at ss_cold and ff_hot; 12 units
-* made ss_cold worse (its second stage, not the first, then sets the lag): 10 units.
-XPc ibias_cmp iref vdd vdd sg13_lv_pmos w=10u l=8u ng=10   ; 10 units (31 nA) as one 10-finger instance
+* -- comparator bias leg: 8 units (25 nA) from the reference; switched in the comparator (R10).
+* The comparator's own bias chain (circuits/comparator.spice) takes 25 nA.
+XPc ibias_cmp iref vdd vdd sg13_lv_pmos w=8u l=8u ng=8   ; 8 units (25 nA) as one 8-finger instance
 * -- NMOS diode at nbias: 8 parallel units w=1u l=5u (fixed interface; each gm_cell mirrors it) --
 * 21 nA per unit at code 22, weak inversion: VGS ~0.1 V ff_hot .. ~0.3 V ss_cold.
-XNd nbias nbias vss vss sg13_lv_nmos w=8u l=5u ng=8   ; 8 units as one 8-finger instance
+XNd1 nbias nbias nd2 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd2 nd2 nbias nd3 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd3 nd3 nbias nd4 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd4 nd4 nbias nd5 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd5 nd5 nbias nd6 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd6 nd6 nbias nd7 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd7 nd7 nbias nd8 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd8 nd8 nbias nd9 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd9 nd9 nbias nd10 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd10 nd10 nbias nd11 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd11 nd11 nbias nd12 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd12 nd12 nbias nd13 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd13 nd13 nbias nd14 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd14 nd14 nbias nd15 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd15 nd15 nbias nd16 vss sg13_lv_nmos w=111u l=5u ng=37
+XNd16 nd16 nbias vss vss sg13_lv_nmos w=111u l=5u ng=37
 * -- bit complements: static inverters, l=0.5u (leakage at ff_hot well under 1 nA each) -------
 XIn5 b5n b5 vss vss sg13_lv_nmos w=0.5u l=0.5u
 XIp5 b5n b5 vdd vdd sg13_lv_pmos w=1u l=0.5u
@@ -114,4 +128,33 @@ XSgp m_gnd   g_gnd vdd   vdd sg13_lv_pmos w=0.15u l=0.5u   ; middle to vdd while
 * while cal_en = 0, so the replica and the filter see one I(nbias) per code.
 XSd1 nbias   g_gnd nbias vss sg13_lv_nmos w=0.15u l=0.5u   ; twin of XSr1's gate leakage
 XSd2 nbias   g_gnd nbias vss sg13_lv_nmos w=0.15u l=0.5u   ; twin of XSr2's gate leakage
+* -- pbias: I(nbias)/4 through an NMOS mirror (2 of the diode's 8 units) into 8 PMOS units -----
+XNp1 pbias nbias np2 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp2 np2 nbias np3 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp3 np3 nbias np4 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp4 np4 nbias np5 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp5 np5 nbias np6 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp6 np6 nbias np7 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp7 np7 nbias np8 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp8 np8 nbias np9 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp9 np9 nbias np10 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp10 np10 nbias np11 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp11 np11 nbias np12 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp12 np12 nbias np13 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp13 np13 nbias np14 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp14 np14 nbias np15 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp15 np15 nbias np16 vss sg13_lv_nmos w=21u l=5u ng=7
+XNp16 np16 nbias vss vss sg13_lv_nmos w=21u l=5u ng=7
+XPd  pbias pbias vdd vdd sg13_lv_pmos w=7u l=40u ng=14
+* -- replica pbias switch: PMOS T from pbias while cal_en = 1, pbias_r to vdd while cal_en = 0 ----
+XIon g_onb g_on vss vss sg13_lv_nmos w=0.5u l=0.5u
+XIop g_onb g_on vdd vdd sg13_lv_pmos w=1u l=0.5u
+XIgn g_gndb g_gnd vss vss sg13_lv_nmos w=0.5u l=0.5u
+XIgp g_gndb g_gnd vdd vdd sg13_lv_pmos w=1u l=0.5u
+XSq1 pbias   g_onb  m_q   vdd sg13_lv_pmos w=0.15u l=0.5u
+XSq2 m_q     g_onb  pbias_r vdd sg13_lv_pmos w=0.15u l=0.5u
+XSqn m_q     g_onb  vss   vss sg13_lv_nmos w=0.15u l=0.5u
+XSv1 pbias_r g_gndb m_v   vdd sg13_lv_pmos w=0.15u l=0.5u
+XSv2 m_v     g_gndb vdd   vdd sg13_lv_pmos w=0.15u l=0.5u
+XSvn m_v     g_gndb vss   vss sg13_lv_nmos w=0.15u l=0.5u
 .ends dac6

@@ -117,13 +117,29 @@ def test_check_passband():
             lm.check_passband(g, ph)
 
 
-def test_noise_uvrms_known_answer_and_direction():
+def test_out_noise_referred_known_answer_and_direction():
     # 400 uV at the output through a passband gain of 0.5 is 800 uV at the input, not 200.
-    assert lm.noise_uvrms(400e-6, 0.5) == pytest.approx(800.0)
-    assert lm.noise_uvrms(400e-6, 2.0) == pytest.approx(200.0)
+    assert lm.out_noise_referred_uvrms(400e-6, 0.5) == pytest.approx(800.0)
+    assert lm.out_noise_referred_uvrms(400e-6, 2.0) == pytest.approx(200.0)
     for on, g in ((0.0, 1.0), (-1e-4, 1.0), (1e-4, 0.0), (float("inf"), 1.0)):
         with pytest.raises(lm.MeasureError):
-            lm.noise_uvrms(on, g)
+            lm.out_noise_referred_uvrms(on, g)
+
+
+def test_inoise_known_answer_and_units():
+    # ngspice prints inoise_total in V: 4.123e-4 V is 412.3 uVrms (not 0.41, not 4.1e5).
+    assert lm.inoise_uvrms(4.123e-4) == pytest.approx(412.3)
+    assert lm.inoise_uvrms(8.0e-4) == pytest.approx(2 * lm.inoise_uvrms(4.0e-4))
+    for v in (0.0, -1e-4, float("nan"), float("inf")):
+        with pytest.raises(lm.MeasureError):
+            lm.inoise_uvrms(v)
+
+
+def test_inoise_read_from_a_garbled_log_fails():
+    with pytest.raises(lm.MeasureError):
+        lm.inoise_uvrms(lm.read_figure("inoise_total_v = 4.1e-4x\n", "inoise_total_v"))
+    with pytest.raises(lm.MeasureError):
+        lm.read_figure("onoise_total_v = 1e-4\n", "inoise_total_v")
 
 
 # -- the scripts that use the readers ---------------------------------------------------------------
@@ -165,3 +181,14 @@ def test_calibration_post_refuses_missing_or_mid_level_line(fourier_log, tmp_pat
     log.write_text(_run_log("", ["1e-7", "1.2", "1e-7", "1.2", "1.2", "0"]))
     with pytest.raises(lm.MeasureError):
         calibration_post.main(str(log), 1.2)
+
+
+def test_iref_param_default_override_and_garbled(monkeypatch):
+    monkeypatch.delenv("LAORIS_IREF_NA", raising=False)
+    assert cal_cmd.iref_param().split() == [".param", "iref_na=100"]
+    monkeypatch.setenv("LAORIS_IREF_NA", "80")
+    assert cal_cmd.iref_param().split() == [".param", "iref_na=80"]
+    for bad in ("80nA", "", "1000", "-100"):
+        monkeypatch.setenv("LAORIS_IREF_NA", bad)
+        with pytest.raises(lm.MeasureError):
+            cal_cmd.iref_param()

@@ -7,7 +7,7 @@ Laoris calibrated, step 1: the whole circuit calibrates itself (4 ms, no tone)
 .include benches/laoris_sar.inc
 Vdd   vdd 0 pwl(0 0 20u {vdd})          ; the chip's supply, up in 20 us (a fixed supply can leave
 *                                         the DC point unsolved at ss_cold)
-Iref  iref 0 100n                       ; the chip sinks Iref = 100 nA out of the iref pin
+Iref  iref 0 {iref_na*1n}                ; the chip sinks Iref (100 nA; iref_na from calibrated.py) out of the iref pin
 Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
 Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done laoris_sar t_rst=0.1m
 Vcms  cms 0 pwl(0 0 20u {vdd/2})                     ; the preamplifier at rest: CM vdd/2 behind 10 kOhm a side

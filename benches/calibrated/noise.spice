@@ -1,9 +1,12 @@
 Laoris calibrated: input-referred noise, 0.5 Hz to 1 kHz, at the calibrated code
 * calibrated.py prepends the corner's header, the cells and .param c5..c0. .noise of v(outp,outn)
-* against the differential source Vd; the passband gain |H(10 Hz)| comes from an .ac point at
-* 10 Hz. calibrated.py divides: noise_uvrms = onoise_total / |H(10 Hz)|; ngspice's inoise_total
-* (referred through |H| at each frequency) is printed beside it.
-.include benches/calibrated/filter_dut.inc
+* against the differential source Vd, 0.5 Hz to 1 kHz. The row's figure is ngspice's inoise_total:
+* the input-referred noise as .noise defines it (output noise referred through |H(f)| at each
+* frequency; architecture, "Revision after the first cut"; design review R15). The output noise
+* referred through the passband gain |H(10 Hz)| (an .ac point) is printed beside it for the
+* datasheet and gates nothing. Noise of the clocked logic is not simulated (ngspice has no periodic
+* noise analysis; the SAR is idle after done).
+.include benches/calibrated/top_dut.inc
 Vd d 0 dc 0 ac 1
 .control
 set num_threads=1

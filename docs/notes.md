@@ -121,3 +121,77 @@ Fix: one of C2's six units trimmed (c2trim). At 0.75 pF the spread was 0.55 % tt
 ss_cold (the fixed load against cap_cmim +10 %); at 0.77 pF it is 0.30 % tt, 0.91 % ss_cold,
 0.93 % ff_hot, and the cutoff error from the capacitances -0.12 %, +0.26 %, -0.64 % (caps). OUT's
 non-MIM share is still 7.0-8.8 % of its MIM against the 5 % rule (listed in signoff/pending).
+
+# The redesign after the first cut's review
+
+Figures below are schematic, tt unless named, from development runs of the block benches
+(`signoff sim` or plain ngspice decks on the same netlists); the final figures are in the README
+and docs/review.md with the runs that made them.
+
+## 2026-12-24 filter: input-referred noise 917-1227 uVrms against 800
+Seen: the first cut's noise row read the output noise over the passband gain; ngspice's
+inoise_total (the specification's figure) was 917-1227 uVrms (design review R15).
+Cause: G3 and G4's noise is referred to the input through C1 s / G, so above 106 Hz it dominates;
+the folded cell put 4.2 nA of fold and 2.6 nA of top current against 1.6 nA of array current into
+the output branch (about 4 uV/rtHz).
+Fix: G and every capacitor scaled by 2 (G = 20 nS, C1 = C2 = 30 pF, with G3 and G4 each two cells
+in parallel: the dominant term falls by sqrt(2) again), and a cell whose output branch carries
+little besides the signal-bearing array current (top current 1.6 nA against 5.3 nA). The row now
+reads inoise_total: 468 uVrms at tt (calibrated bench).
+
+## 2026-12-24 gm_cell: the replica's G at Vref was nulled, not linear (R16)
+Seen: in the first cut, I(Vref)/(G Vref) was held within 0.5 % at the three CI corners by two
+degeneration parts of opposite drift; a crossing read -5.5 %.
+Fix: the replica integrates Vref/4 (ladder taps vip, vin) onto C_R = 2 units while the comparator
+still judges Vref, so the cell works at a quarter of the swing; the degeneration device MB is a
+strong-inversion PMOS resistor referred to its own midpoint by the diode MR (square law: linear to
+first order). compress_pct is 0.14-0.42 % over process x supply x temperature (gm_code), not a
+null of two drifts.
+
+## 2026-12-24 gm_cell: the split reference diode made the cell compress
+Seen: with MR as two halves from sa and sb into g, compress_pct rose with MB's width (0.26 % to
+0.78 % at Vref/4) and with I_r.
+Cause: two diodes from sa and sb put g at the higher of the two sources (the quadratic mean in
+strong inversion): MB's overdrive fell as |vd| grew.
+Fix: one diode MR from MB's own midpoint sm, which sits at the sources' average.
+
+## 2026-12-24 gm_cell: a narrow degeneration device carried 3 % of G mismatch
+Seen: five cells on one bias, 20 seeds: 3.7 % sigma a cell; with each group's mismatch alone, MB
+gave 3.0 %, the bias entry 2.1 %, MR and its sink 1.0 % (first draft of the redesign).
+Cause: MB was two w=0.11u devices: the kit's absolute width sigma (4 nm) is 3.6 % of that; the
+bias entered each cell through one 5 um2 weak-inversion NMOS.
+Fix: MB and MR as chains of w=1u units; the tails mirror dac6's pbias directly (PMOS, 140 um2);
+the I_r sink a 480 um2 stack. 0.33 % a cell now (arrays 0.28, sink 0.20).
+
+## 2026-12-24 gm_cell: array units out of saturation at ff_hot (non-folded output)
+Seen: with the arrays' output units straight into the outputs, gm_code's headroom margin was
+19 mV at ff, 1.32 V, 70 C with 50 mV inputs, and the DC gain 25 dB at ff, 70 C.
+Cause: the units' VSD is their own VSG, 0.12-0.15 V at ff, 70 C (4 UT is 0.12 V); raising it
+costs the tails' headroom at ss, 1.08 V, 0 C.
+Fix: folded output (the arrays' drains at ~0.26 V) with a small top current; margin now 81 mV or
+more, DC gain 54-61 dB.
+
+## 2026-12-24 gm_cell: common-mode loop at 36-50 deg with the CMFB on the fold sinks
+Seen: cmfb bench, folded cell, CMFB acting on the fold sinks: phase margin 36.6 deg (replica)
+to 50 deg (X).
+Cause: the fold node (1/gm of a cascode at 1.8 nA) sat in the CM loop, a pole near the crossover.
+Fix: the CMFB acts on the top sources (PMOS diode cmc, NMOS DDA pairs), whose drains are the
+outputs; the diode carries 5.5x a top's current so cmc's pole stays above the crossover:
+64-73 deg.
+
+## 2026-12-24 gm_cell: output CM off by -86 to +60 mV over the corners
+Seen: cmfb bench operating points with the fold sinks mirrored from nbias.
+Cause: nbias-derived (NMOS stack) and pbias-derived (PMOS) currents drift apart by 50 % from
+ss, 0 C to ff, 70 C; the CMFB's range went to the drift.
+Fix: the fold sinks mirror a local diode fed by pbias units, and dac6's nbias diode and the cells'
+NMOS mirrors share one stack form (16 series units); the output CM is within 14 mV of vcm over
+process x supply x temperature (single-cell bench).
+
+## 2026-12-24 benches: false DC points of the whole circuit
+Seen: the filter's .ac at ss, 0 C gave a 1 Hz gain of 0.005; the operating point had vcm at
+0.245 V. Warnings "singular matrix: check nodes xlad..." and gmin stepping failures.
+Cause: ngspice's DC solver settled on a non-physical point of the MOhm ladder and the
+weak-inversion cells.
+Fix: `.option method=gear reltol=1e-4` and `.nodeset` of the ladder taps and the filter nodes in
+every deck that takes a DC point of the whole circuit; the calibrated command's passband check
+refuses a run whose point is false.

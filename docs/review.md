@@ -1,7 +1,7 @@
 # Review table
 
 One row for each finding of the design review of the plan (R1-R14) and for each case of the
-second review (S1-S3, described in "Laoris: cases from the second review of the plan"): the test or run that would show it,
+second review (S1-S3, described in "Cases from the second review of the plan" below): the test or run that would show it,
 and what that run gave. "Schematic" figures are ngspice on the transistor netlists, from the runs
 named; "not run" means exactly that. "signoff run" is the whole run of the project's configuration
 in CI (`.ci/run` on a clean clone, 2026-12-24, C2 trimmed to 0.77 pF); "development run" is a
@@ -26,3 +26,38 @@ single `signoff sim` of one bench at one corner.
 | S1 cutoff follows G2 G3 / G4 | the model with G1..G4 per sample and the full biquad ("The Laoris model", rule 1) | not built yet (pending review_biquad_terms) |
 | S2 plate swap reverses cell-side charge | effective C_R counts the cell-side capacitance twice (the replica's header; "The Laoris model", rule 2) | rule written; the transistor calibration includes the effect; the model is not built yet (pending review_chop_charge) |
 | S3 replica reset opened its CMFB | int_rst shorts a-b and outp-outn without vcm (circuits/replica.spice); startup bench measures the CMFB from either rail | fixed in the design; replica CM from either rail within 20 mV in 36 us and 20 us at tt (startup, schematic, development run) |
+
+## Cases from the second review of the plan
+
+Three cases found by reading the plan and the specification (no simulation at the time). Each is
+kept here in the project's words with what was done about it; the review table
+("Review table") carries the test or run for each.
+
+### Case 1: the cutoff follows G2 G3 / G4, not one mean Gm
+From C1 dX/dt = G1 Vin - G2 Vout and C2 dVout/dt = G3 X - G4 Vout, w0^2 = G2 G3 / (C1 C2) and
+Q = sqrt(G2 G3 C2 / C1) / G4. Near Butterworth the -3 dB point moves as G2 G3 / G4, so a sample
+with G2 and G3 2 % high and G1 and G4 2 % low has a cutoff about 6 % high while its mean Gm is
+exact. A model with one filter Gm cannot see it, and the mismatch budget that counts one pair's
+difference (1.5 %) understates the cutoff's spread against the replica (about 2.1 %).
+Held for the plan. Status: not built yet. The model's description ("The Laoris model", rule 1) now
+requires G1 to G4 per sample and the full biquad; the case stands on the open list until the
+model and its mismatch run exist.
+
+### Case 2: the mid-window plate swap reverses the charge on the cell side of the chop switches
+The replica cell's output nodes keep their capacitance (junctions, CMFB sense gates, switch
+junctions, wiring) when the chop switches swap the plates. At the swap that capacitance holds
++V/2 and is thrown onto the plate at -V/2: its charge reverses and the ramp ends short by 2 Cs/C_R
+of the half-window's swing, so the SAR sets G high. The plan counted that capacitance once.
+Held for the plan. Status: the rule is in the replica's description (circuits/replica.spice:
+it counts twice in C_R's effective value) and in the model's ("The Laoris model", rule 2). The
+transistor-level calibration includes the effect as it is; the model, which must count it, is
+not built yet, so the case stands on the open list.
+
+### Case 3: a replica reset to vcm opens its CMFB loop
+If int_rst tied a, b and both outputs to vcm, the replica's CMFB would see no error during WAIT and
+RESET, so the start-up bench would measure the reset switches, and the CM settling would start
+inside each timed ramp.
+Held for the plan. Status: fixed in the design. int_rst shorts a to b and outp to outn and ties
+nothing to vcm (circuits/replica.spice), so the cell's own CMFB holds the common mode through
+WAIT and RESET; the start-up bench presets the replica's outputs to either rail and measures the
+CMFB bringing them to vcm after cal_en rises.
