@@ -6,6 +6,7 @@
 # Outside CI (long; each writes its record under docs/):
 #   make crossings             the calibrated bench at process x supply x temperature x passives
 #                              and iref +-20 % (docs/crossings.md)
+#   make model-bench           the model bench (benches/model.toml, not in sign-off yet) at tt
 #   make mismatch-transistor   the calibrated bench and the model bench on the same 20 seeds at tt
 #                              (docs/mismatch-transistor.md)
 SHELL := /bin/bash
@@ -47,7 +48,13 @@ demo: rtl
 crossings: rtl
 	$(PYTHON) benches/crossings.py --jobs $$(nproc)
 
+model-bench: rtl layout
+	signoff sim benches/model.toml model --corner tt
+
+mismatch-transistor: rtl layout
+	$(PYTHON) benches/mismatch_compare.py --samples 20
+
 clean:
 	rm -rf build
 
-.PHONY: all rtl synth-check unit test demo crossings clean
+.PHONY: all rtl synth-check unit test demo crossings model-bench mismatch-transistor clean

@@ -99,6 +99,12 @@ def run_deck(d, tag, body, params=""):
            or "mismatched XSPICE/co-simulator" in l]
     if bad:
         raise lm.MeasureError("%s: %s (see %s)" % (tag, bad[0].strip(), log))
+    # every operating point found: where gmin and source stepping fail, the deck's transient op
+    # (optran) must have finished
+    n_fail = out.count("source stepping failed")
+    if n_fail > out.count("Transient op finished successfully"):
+        raise lm.MeasureError("%s: no operating point (source stepping failed, no transient op; see %s)"
+                              % (tag, log))
     return out
 
 

@@ -15,9 +15,13 @@ Laoris calibration: the whole circuit calibrates itself, then passes a 150 Hz to
 .include benches/laoris_sar.inc
 Vdd   vdd 0 pwl(0 0 20u {vdd})          ; the chip's supply, up in 20 us (a fixed supply can leave
 *                                         the DC point unsolved at ss_cold)
-Iref  iref 0 100n                       ; the chip sinks Iref = 100 nA out of the iref pin
+Biref iref 0 i = 100n*min(1, v(vdd)/vdd)*(1 - exp(-max(v(iref), 0)/25m))   ; the chip's sink: Iref, coming up with the supply
+*     (the reference is made from vdd), to 0.03 % once its output has 0.2 V and nothing below 0 V.
+*     An ideal 100 nA sink from t = 0 drags iref below ground while vdd is off and stalls the
+*     time step at ss_cold (vdd 0.59 V, 10.9 us).
 Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
-Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done laoris_sar t_rst=0.1m
+Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done laoris_sar t_rst=0.1m n_clk=593
+*     the clock stops after 593 periods (4.63 ms), 1 ms after done is due at 3.63 ms
 * -- the ECG preamplifier: 100 mVpp differential at 150 Hz, CM vdd/2, 10 kOhm a side -------------
 Vcms  cms 0 pwl(0 0 20u {vdd/2})
 Vtp   inp_s cms sin(0 25m 150)
@@ -27,7 +31,7 @@ Rsn   inn_s inn 10k
 * -- the next stage: 0.5 pF a side ----------------------------------------------------------------
 Clp   outp 0 0.5p
 Cln   outn 0 0.5p
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12   ; 1 TOhm from every node: DC points of the MOhm-GOhm nodes (1 pS against 20 nS)
 .control
 set num_threads=1
 save v(vdd) v(inp) v(inn) v(outp) v(outn) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(cal_en) v(int_rst) v(chop) v(cmp) v(xip.a) v(xip.b) v(xip.vcm) i(vdd)

@@ -5,8 +5,8 @@ Laoris caps: each integrating node's non-MIM capacitance, as a fraction of its M
 * Method: a differential AC current into each node pair at 100 kHz, where the capacitances' 6-9 uS
 * dwarf every cell's output conductance and the loop terms (G^2 / (w C) ~ 2e-11 S); the
 * differential capacitance is Im(i / v) / w. A lone cap_cmim unit and X's grounded piece, measured
-* the same way, give this corner's MIM: X 24 units and 0.5 pF a side to vss; OUT 24 units; C_R 2
-* units.
+* the same way, give this corner's MIM: X 24 units and 0.5 pF a side to vss; OUT 24 units; C_R a
+* unit, a trimmed unit (1.125 pF) and 0.25 pF a plate to vss (2.5 pF differential in all).
 * nonmim_*_pct is each node's capacitance beyond its drawn MIM (frac_max_pct, the largest: at most
 * 5 %); excess_*_pct is each total beyond its nominal 24, 24, 2 units, whose spread
 * (frac_spread_pct) must stay within 1 % for the replica to track the filter; fc_cap_err_pct is
@@ -41,15 +41,27 @@ Ir    xip.b xip.a dc 0 ac 0
 Xcu   cu 0 cap_cmim w=28.87u l=28.87u
 Rcu   cu 0 1g
 Icu   0 cu dc 0 ac 1
+Xct   ct 0 cap_cmim w=26.72u l=26.72u   ; C_R's trimmed unit alone
+Rct   ct 0 1g
+Ict   0 ct dc 0 ac 1
+Xcq   cq 0 cap_cmim w=12.91u l=12.91u   ; one of C_R's grounded plate pieces alone
+Rcq   cq 0 1g
+Icq   0 cq dc 0 ac 1
 Xcg   cg 0 cap_cmim w=18.22u l=18.22u   ; one of X's grounded pieces alone
 Rcg   cg 0 1g
 Icg   0 cg dc 0 ac 1
+.option method=gear reltol=1e-4 rshunt=1e12   ; 1 TOhm from every node: DC points of the MOhm-GOhm nodes (1 pS against 20 nS)
+.nodeset v(xip.vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xip.xfilt.xp)={vdd/2} v(xip.xfilt.xn)={vdd/2}
 .control
 set num_threads=1
 op
 ac lin 1 100k 100k
 let cu = imag(1/v(cu))/(2*pi*100e3)
 let cg = imag(1/v(cg))/(2*pi*100e3)
+let ct = imag(1/v(ct))/(2*pi*100e3)
+let cq = imag(1/v(cq))/(2*pi*100e3)
+set ctv = "$&ct"
+set cqv = "$&cq"
 set cgv = "$&cg"
 let cx = imag(1/(v(xip.xfilt.xp) - v(xip.xfilt.xn)))/(2*pi*100e3)
 set cuv = "$&cu"
@@ -67,11 +79,13 @@ let cu = $cuv
 let cx = $cxv
 let co = $cov
 let cg = $cgv
+let ct = $ctv
+let cq = $cqv
 * non-MIM: beyond each node's drawn MIM (X 24 units and half of one grounded piece; OUT 24 units;
-* C_R 2 units)
+* C_R one unit, its trimmed unit and half of one grounded plate piece)
 let nx = 100*(cx/(24*cu + cg/2) - 1)
 let no = 100*(co/(24*cu) - 1)
-let nr = 100*(cr/(2*cu) - 1)
+let nr = 100*(cr/(cu + ct + cq/2) - 1)
 let m1 = (nx + no + abs(nx - no))/2
 let nmax = (m1 + nr + abs(m1 - nr))/2
 * excess: each total over its nominal 24, 24, 2 units (what the calibration transfers)

@@ -38,7 +38,7 @@ Irn   0 xip.xrep.outn dc 0 ac 0
 Cbx   xip.xfilt.cmcx 0 1e-18
 Cbo   xip.xfilt.cmco 0 1e-18
 Cbr   xip.xrep.cmcr 0 1e-18
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12   ; 1 TOhm from every node: DC points of the MOhm-GOhm nodes (1 pS against 20 nS)
 * Starting guesses for the DC point: the ladder taps and the filter nodes at their common mode
 * (ngspice's DC solver otherwise can settle on a false point of the MOhm ladder).
 .nodeset v(xip.vcm)={vdd/2} v(xip.vrefp)={13*vdd/24} v(xip.vrefn)={11*vdd/24} v(xip.vip)={49*vdd/96} v(xip.vin)={47*vdd/96}

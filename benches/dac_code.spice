@@ -1,8 +1,8 @@
 Laoris dac6: nbias current against code, half step, comparator leg, DNL and monotonicity
 * The chip sinks Iref = 100 nA from iref; logic levels are DC sources at 0 / vdd.
-* nbias is read through a bench copy of its diode: 8 units w=1u l=5u with the drains forced to
+* nbias is read through a bench copy of its diode (16 series units) with the top drain forced to
 * v(nbias) by an ideal VCVS, so the copy carries exactly I(nbias) at nominal; these gates are the
-* bench load on nbias (with Cnb, about five gm_cells' gates).
+* bench load on nbias (with Cnb, about seven gm_cells' gates).
 Vdd   vdd 0 {vdd}
 Iref  iref 0 100n                      ; the chip's reference sink
 Vcode code 0 0                        ; the code, swept 0..63; Bb. decode it to 0 / vdd levels
@@ -13,21 +13,31 @@ Bb2 b2 0 V = {vdd}*(floor(v(code)/4+1e-3) - 2*floor(v(code)/8+1e-3))
 Bb1 b1 0 V = {vdd}*(floor(v(code)/2+1e-3) - 2*floor(v(code)/4+1e-3))
 Bb0 b0 0 V = {vdd}*(floor(v(code)/1+1e-3) - 2*floor(v(code)/2+1e-3))
 Vcal  cal_en 0 dc {vdd} pulse({vdd} 0 20u 20n 20n 40u 1)   ; DC: cal_en = 1; tran: falls at 20 us, rises at 60 us
-Xdac  vdd 0 iref b5 b4 b3 b2 b1 b0 cal_en nbias nbias_r ibias_cmp dac6
-* -- nbias meter: exact copy of the diode ---------------------------------------------------
-XNm0 dm nbias 0 0 sg13_lv_nmos w=1u l=5u
-XNm1 dm nbias 0 0 sg13_lv_nmos w=1u l=5u
-XNm2 dm nbias 0 0 sg13_lv_nmos w=1u l=5u
-XNm3 dm nbias 0 0 sg13_lv_nmos w=1u l=5u
-XNm4 dm nbias 0 0 sg13_lv_nmos w=1u l=5u
-XNm5 dm nbias 0 0 sg13_lv_nmos w=1u l=5u
-XNm6 dm nbias 0 0 sg13_lv_nmos w=1u l=5u
-XNm7 dm nbias 0 0 sg13_lv_nmos w=1u l=5u
+Xdac  vdd 0 iref b5 b4 b3 b2 b1 b0 cal_en nbias pbias nbias_r pbias_r ibias_cmp dac6
+* -- nbias meter: exact copy of the diode (16 series units w=111u l=5u), its top drain forced ---
+XNm0 dm nbias m1 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm1 m1 nbias m2 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm2 m2 nbias m3 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm3 m3 nbias m4 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm4 m4 nbias m5 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm5 m5 nbias m6 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm6 m6 nbias m7 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm7 m7 nbias m8 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm8 m8 nbias m9 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm9 m9 nbias m10 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm10 m10 nbias m11 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm11 m11 nbias m12 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm12 m12 nbias m13 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm13 m13 nbias m14 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm14 m14 nbias m15 0 sg13_lv_nmos w=111u l=5u ng=37
+XNm15 m15 nbias 0 0 sg13_lv_nmos w=111u l=5u ng=37
 Em    dm 0 nbias 0 1
 Cnb   nbias 0 1p                       ; gates of the filter's gm_cells (order of magnitude)
 Cnr   nbias_r 0 0.2p                   ; gates of the replica's gm_cell
 * -- comparator leg into a fixed 0.4 V (the comparator's NMOS diode level) -------------------
 Vicmp ibias_cmp 0 0.4
+.option rshunt=1e12                   ; 1 TOhm from every node: without it the code sweep settled on a false
+*                                       point at code 42 (tt) and the half-unit point at ss_cold (0 A)
 .control
 set num_threads=1
 dc vcode 0 63 1

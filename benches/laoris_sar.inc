@@ -12,17 +12,32 @@
 *          from an edge as the chip's reset generator releases it; see the RTL's header)
 *   fclk   clock frequency (default 128 kHz: the 64-cycle window is T = 500 us)
 *   t_rlo, t_rhi  a second rst_n pulse, low from t_rlo to t_rhi (default: none within a run)
-*   t_edge clock and rst_n edges, 0-100 % linear ramps (default 20 ns)
+*   t_edge rst_n edges, 0-100 % linear ramps (default 20 ns)
+*   t_rise the clock's rising edge, 0-100 % (default 0.5 us)
+*   n_clk  clock periods before the clock stops low (default 1e9: never). The calibration deck
+*          stops it 1 ms after done is due: from then on the SAR holds its outputs whatever the
+*          clock does, and the 16 ms of tone after done run on the filter's own time steps.
+* The clock is a sawtooth: it rises in t_rise at t = k / fclk and falls linearly over the rest of
+* the period (through vdd/2 about 53 % into it). The logic uses the rising edge alone. Each corner
+* of a source waveform is a simulator breakpoint, after which ngspice restarts its time step at a
+* tenth of the gap to the next corner and doubles it a step: a square wave with 20 ns edges cost
+* 33 time points a period (four corners, two of them 20 ns apart), this waveform 13-15, which is
+* most of a calibration run's time. It is one PULSE source with n_clk pulses, so its breakpoints
+* end with the clock: a clock gated by a behavioural source after a free-running one keeps the
+* free-running source's breakpoints to the end of the run (the calibration deck timed out so).
+* The PULSE's flat top is 1 ps wide: a width of 0 is taken as "not given" and replaced by the
+* default, which holds the clock high. The rising crossing of vdd/2 is found within the 0.2 us
+* step that follows the same corner in every period, so the 64-period window is exact to that.
 * Timing from the RTL (architecture, "SAR"): edge 0 is the first rising clock edge after
 * rst_n rises; WAIT 32 cycles, then six trials of RESET 4 + RAMP 64 + RESOLVE 2; done rises on
 * edge 452 (3.53 ms after edge 0 at 128 kHz).
 .subckt laoris_sar vdd vss cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done
-+ params: t_rst=0.1m fclk=128k t_edge=20n t_rlo=1 t_rhi=1.1
++ params: t_rst=0.1m fclk=128k t_edge=20n t_rise=0.5u t_rlo=1 t_rhi=1.1 n_clk=1e9
 * -- bench clock and reset: ideal sources behind 1 kOhm, real edges -----------------------------
-* The clock rises at t = k / fclk and falls half a period later; rst_n is low from t = 0 until
-* t_rst, then rises in t_edge. A second reset pulse (design review R7: rst_n in the middle of
-* the search) falls at t_rlo and rises at t_rhi (defaults: after any run).
-Vclk  clk_src vss PULSE(0 {vdd} 0 {t_edge} {t_edge} {0.5/fclk - t_edge} {1/fclk})
+* The clock rises at t = k / fclk (k < n_clk) and is 0 after n_clk periods, as above; rst_n is
+* low from t = 0 until t_rst, then rises in t_edge. A second reset pulse (design review R7:
+* rst_n in the middle of the search) falls at t_rlo and rises at t_rhi (defaults: after any run).
+Vclk  clk_src vss PULSE(0 {vdd} 0 {t_rise} {1/fclk - t_rise - 1p} 1p {1/fclk} {n_clk})
 Rclk  clk_src clk 1k
 Vrst  rst_src vss PWL(0 0 {t_rst} 0 {t_rst + t_edge} {vdd} {t_rlo} {vdd} {t_rlo + t_edge} 0
 +     {t_rhi} 0 {t_rhi + t_edge} {vdd})

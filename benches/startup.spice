@@ -17,7 +17,10 @@ Laoris startup: every gm_cell's output common mode settles on vcm, from power-up
 .include circuits/laoris.spice
 .include benches/laoris_sar.inc
 Vdd   vdd 0 pwl(0 0 20u {vdd})          ; the chip's supply coming up in 20 us
-Iref  iref 0 100n                       ; the chip's 100 nA reference sink
+Biref iref 0 i = 100n*min(1, v(vdd)/vdd)*(1 - exp(-max(v(iref), 0)/25m))   ; the chip's sink: Iref, coming up with the supply
+*     (the reference is made from vdd), to 0.03 % once its output has 0.2 V and nothing below 0 V.
+*     An ideal 100 nA sink from t = 0 drags iref below ground while vdd is off and stalls the
+*     time step at ss_cold (vdd 0.59 V, 10.9 us).
 Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
 Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done laoris_sar t_rst=0.1m t_rlo=0.6m
 +     t_rhi=0.7m
@@ -28,11 +31,13 @@ Clp   outp 0 0.5p                       ; the next stage, 0.5 pF a side
 Cln   outn 0 0.5p
 * -- bench preset of the replica's outputs while cal_en is low ---------------------------------
 Vpre  pre 0 pwl(0 {vdd} 0.55m {vdd} 0.551m 0)
-Esw   swc 0 vdd cal_en 1                ; high while cal_en is low
+Vswr  swr 0 {vdd}                       ; the switches' own control level, fixed: a control taken from the
+*                                         ramping vdd crosses vt at 10 us and stalls the time step
+Esw   swc 0 swr cal_en 1                ; high while cal_en is low
 Spp   xip.xrep.outp pre swc 0 spre
 Spn   xip.xrep.outn pre swc 0 spre
 .model spre sw vt={vdd/2} vh=0.05 ron=1k roff=1e13
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12   ; 1 TOhm from every node: DC points of the MOhm-GOhm nodes (1 pS against 20 nS)
 .control
 set num_threads=1
 save v(vdd) v(cal_en) v(int_rst) v(xip.vcm) v(xip.xfilt.xp) v(xip.xfilt.xn) v(outp) v(outn) v(xip.xrep.outp) v(xip.xrep.outn)

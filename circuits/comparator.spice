@@ -81,6 +81,15 @@ XSpo  pb cal_en vdd vdd sg13_lv_pmos w=0.3u l=0.5u            ; tails, followers
 *    there). VSD 0.18 V at ss, 1.08 V, 0 C with the plates at vcm + 50 mV.
 XTa   ta pb vdd vdd sg13_lv_pmos w=10u l=4u ng=10
 XTb   tb pb vdd vdd sg13_lv_pmos w=10u l=4u ng=10
+* -- reference switches: the reference gates rp, rn and their cancellation MIMs leave the ladder
+*    taps while cal_en = 0. At turn-off the wells wa, wb step ~0.35 V up to vdd and, through the
+*    gates' Cgb and XAx, XBx, put ~0.25 pC on the taps: the whole ladder rose 37 mV (vrefp 83 mV)
+*    and the filter's CM lagged vcm by 29 mV (design review R14). The NMOS opens while cal_en is
+*    still above the taps by a threshold, before XPwa, XPwb (cal_en below vdd - |Vtp|) pull the
+*    wells up, so that charge stays on rp, rn. While on they carry only the cancellation residual
+*    (pA): w=1u keeps R_on in the MOhm range at ss, 1.08 V, 0 C; rp, rn settle within WAIT.
+XSrp  rp cal_en vrefp vss sg13_lv_nmos w=1u l=0.13u
+XSrn  rn cal_en vrefn vss sg13_lv_nmos w=1u l=0.13u
 * -- pair A (a against vrefp) and pair B (b against vrefn). All four w=40u l=3u (120 um2, 4 um
 *    fingers): sigma(Vth) 0.2 mV each, 0.36 mV for the four (measured share of the 20-sample run).
 *    Weak inversion at 58 nA (VSG 0.24 V tt, 0.31 V ss_cold). L=3u: the channel part of Cgs grows
@@ -88,9 +97,9 @@ XTb   tb pb vdd vdd sg13_lv_pmos w=10u l=4u ng=10
 *    Wells on the plate followers wa, wb, not on the tails: Cgb is then bootstrapped, and the
 *    reference devices share the well, so their body voltage equals the input's at the threshold.
 XAa   da a     ta wa sg13_lv_pmos w=40u l=3u ng=10
-XAr   dr vrefp ta wa sg13_lv_pmos w=40u l=3u ng=10
+XAr   dr rp    ta wa sg13_lv_pmos w=40u l=3u ng=10
 XBb   db b     tb wb sg13_lv_pmos w=40u l=3u ng=10
-XBr   drn vrefn tb wb sg13_lv_pmos w=40u l=3u ng=10
+XBr   drn rn    tb wb sg13_lv_pmos w=40u l=3u ng=10
 * -- cascodes: gates on ga, gb, which follow the plates, so the input drains move with the tails
 *    (half of Cgd_ov bootstrapped) and the stage-1 outputs never reach a, b or the taps (no kickback).
 *    VSD of the inputs 0.15 V, of the cascodes 0.20 V at ss_cold.
@@ -119,8 +128,8 @@ XKb   gb nbi nsw vss sg13_lv_nmos w=2u l=5u ng=2
 *    ramp pulls ~27 pA through their gate capacitance into each ladder tap (3.5 MOhm): +150 uV on
 *    the threshold, 0.8 us of lag. A MIM from each tap to the other plate's follower (which moves
 *    the other way) cancels it: 294 fF, residual 4 uV tt, -41 uV ss_cold, +17 uV ff_hot.
-XAx   vrefp wb cap_cmim w=14u l=14u
-XBx   vrefn wa cap_cmim w=14u l=14u
+XAx   rp wb cap_cmim w=14u l=14u
+XBx   rn wa cap_cmim w=14u l=14u
 * -- CM of x, y: XQ* sink 14 nA each from the tails (their mismatch only moves tail currents); they
 *    are one side of a pair whose other side (XQr) sits on nbs, so x, y settle at ~nbs: the sinks
 *    keep VDS = VGS (0.22-0.31 V) at every corner, whatever the tail/sink ratio.

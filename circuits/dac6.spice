@@ -1,5 +1,10 @@
 * dac6: 6-bit bias DAC for the gm_cells, the replica and the comparator.
-* I(nbias) = (32 + code + 0.5 while cal_en = 0) x Iref/32, Iref = 100 nA sunk at iref.
+* I(nbias) = (8 + code + 0.5 while cal_en = 0) x Iref/32, Iref = 100 nA sunk at iref: 26.6 to
+* 223 nA. The gm_cell's G goes as I^0.7, so codes 0..63 cover 0.42x to 1.76x of G at code 22
+* (gm_code), where the calibration lands at tt, ss_cold and ff_hot; an LSB is 2.2 % of G there.
+* Outputs: nbias (the DAC sum into a 16-stack NMOS diode) for the cells' NMOS mirrors, and pbias
+* (0.38 of the sum, through a 16-stack NMOS mirror of the same form, into a PMOS diode) for the
+* cells' PMOS mirrors; both go to the filter's cells, and as nbias_r, pbias_r to the replica.
 * Unit: PMOS w=1u l=8u at Iref/32 = 3.125 nA, deep weak inversion (VSG ~0.21 V ff_hot .. ~0.35 V
 * ss_cold). sigma(I)/I = 2.2 mV/sqrt(8)/(n UT) ~ 2.4 % at 0 C, so the 31 -> 32 step has
 * sigma = sqrt(63) x 2.4 % = 0.19 LSB (DNL <= 0.3 LSB sigma). Each group of like units (reference,
@@ -12,16 +17,18 @@
 * and leaks nothing into nbias at ff_hot; units see |VDS| >= 0.6 V at ss, 1.08 V, 0 C. The switches
 * towards nbias are narrow (w=0.3u): off, their gate sits at vdd over a drain at nbias, and the
 * gate-drain overlap tunnels into nbias in proportion to width. The dump switches need no care.
-* Dumped current goes to vss. Supply: Iref + 64.5 steered units + 10-unit leg ~0.34 uA, plus
-* ~25 nA of logic leakage at ff_hot.
+* Dumped current goes to vss. Supply: Iref, 72.5 steered units, the pbias branch (0.38 of
+* I(nbias)) and the 8-unit comparator leg: ~0.55 uA, plus ~25 nA of logic leakage at ff_hot.
 * nbias_r joins nbias through an NMOS pass switch while cal_en = 1; while cal_en = 0 it is
 * isolated and pulled to vss; the two gates come from a cross-coupled NOR pair with inverter delays
-* in its feedback (break before make both ways: nbias is never tied to vss).
+* in its feedback (break before make both ways: nbias is never tied to vss). pbias_r joins pbias
+* through a PMOS T-switch on the complements of the same gates and is tied to vdd while cal_en = 0.
 .subckt dac6 vdd vss iref b5 b4 b3 b2 b1 b0 cal_en nbias pbias nbias_r pbias_r ibias_cmp
 * -- reference: 32 units as one diode at iref (pbias = iref) ---------------------------------
 * 32 units so the reference is the same device as every DAC unit: ratio by count, 3.125 nA each.
 XPr iref iref vdd vdd sg13_lv_pmos w=32u l=8u ng=32   ; 32 units as one 32-finger instance
 * -- 8 fixed units, always on; a permanently-on switch gives them the same drain condition --
+* (32 fixed units in the first cut: with G ~ I^0.7 the range then missed G(62)/G(22) >= 1.6)
 XPf df iref vdd vdd sg13_lv_pmos w=8u l=8u ng=8   ; 8 units as one 8-finger instance
 XSf  nbias vss df vdd sg13_lv_pmos w=0.3u l=0.5u    ; always on: the matched twin of a steering switch
 * -- bit 5: 32 units (100 nA), steered to nbias when b5 = 1 ----------------------------
@@ -57,8 +64,11 @@ XShoff vss   enb    dh vdd sg13_lv_pmos w=1u l=0.5u   ; dump when cal_en = 1
 * -- comparator bias leg: 8 units (25 nA) from the reference; switched in the comparator (R10).
 * The comparator's own bias chain (circuits/comparator.spice) takes 25 nA.
 XPc ibias_cmp iref vdd vdd sg13_lv_pmos w=8u l=8u ng=8   ; 8 units (25 nA) as one 8-finger instance
-* -- NMOS diode at nbias: 8 parallel units w=1u l=5u (fixed interface; each gm_cell mirrors it) --
-* 21 nA per unit at code 22, weak inversion: VGS ~0.1 V ff_hot .. ~0.3 V ss_cold.
+* -- NMOS diode at nbias: 16 series units w=111u l=5u (3 um fingers) ---------------------------------
+* The same stack form as the cells' NMOS mirrors of nbias (the I_r sinks: 16 series w=6u, 5.2 nA
+* at code 22), so the ratio holds from ss, 0 C to ff, 70 C: a parallel diode of single 5 um units
+* against 16-stacks drifted by tens of % over the corners (the kit's lv NMOS does not scale with
+* length in weak inversion). Weak inversion: nbias ~0.08 V ff_hot .. ~0.21 V ss_cold.
 XNd1 nbias nbias nd2 vss sg13_lv_nmos w=111u l=5u ng=37
 XNd2 nd2 nbias nd3 vss sg13_lv_nmos w=111u l=5u ng=37
 XNd3 nd3 nbias nd4 vss sg13_lv_nmos w=111u l=5u ng=37
@@ -128,25 +138,31 @@ XSgp m_gnd   g_gnd vdd   vdd sg13_lv_pmos w=0.15u l=0.5u   ; middle to vdd while
 * while cal_en = 0, so the replica and the filter see one I(nbias) per code.
 XSd1 nbias   g_gnd nbias vss sg13_lv_nmos w=0.15u l=0.5u   ; twin of XSr1's gate leakage
 XSd2 nbias   g_gnd nbias vss sg13_lv_nmos w=0.15u l=0.5u   ; twin of XSr2's gate leakage
-* -- pbias: I(nbias)/4 through an NMOS mirror (2 of the diode's 8 units) into 8 PMOS units -----
-XNp1 pbias nbias np2 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp2 np2 nbias np3 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp3 np3 nbias np4 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp4 np4 nbias np5 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp5 np5 nbias np6 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp6 np6 nbias np7 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp7 np7 nbias np8 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp8 np8 nbias np9 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp9 np9 nbias np10 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp10 np10 nbias np11 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp11 np11 nbias np12 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp12 np12 nbias np13 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp13 np13 nbias np14 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp14 np14 nbias np15 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp15 np15 nbias np16 vss sg13_lv_nmos w=21u l=5u ng=7
-XNp16 np16 nbias vss vss sg13_lv_nmos w=21u l=5u ng=7
-XPd  pbias pbias vdd vdd sg13_lv_pmos w=7u l=40u ng=14
+* -- pbias: I(nbias) x 42/111 through a 16-stack of the diode's form into a PMOS diode of 28 fingers
+* w=0.5u l=40u (the cells' PMOS unit: tails, fold reference and vcn legs are fingers of it) ----
+* pbias carries about 3200 um2 of PMOS gate (six cells and this diode): at power-up this branch
+* pulls it down from vdd. At x 21/111 into 14 fingers (the same current a finger) the filter's
+* X settled 249 us after vdd at ss_cold against 250; at x 42/111 into 28 fingers, 174 us.
+XNp1 pbias nbias np2 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp2 np2 nbias np3 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp3 np3 nbias np4 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp4 np4 nbias np5 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp5 np5 nbias np6 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp6 np6 nbias np7 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp7 np7 nbias np8 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp8 np8 nbias np9 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp9 np9 nbias np10 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp10 np10 nbias np11 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp11 np11 nbias np12 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp12 np12 nbias np13 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp13 np13 nbias np14 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp14 np14 nbias np15 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp15 np15 nbias np16 vss sg13_lv_nmos w=42u l=5u ng=14
+XNp16 np16 nbias vss vss sg13_lv_nmos w=42u l=5u ng=14
+XPd  pbias pbias vdd vdd sg13_lv_pmos w=14u l=40u ng=28
 * -- replica pbias switch: PMOS T from pbias while cal_en = 1, pbias_r to vdd while cal_en = 0 ----
+* Minimum gates facing pbias (at most ~0.7 V across their oxide, so their tunnelling is negligible
+* against the ~40 nA pbias branch); the T's middle node goes to vss while open.
 XIon g_onb g_on vss vss sg13_lv_nmos w=0.5u l=0.5u
 XIop g_onb g_on vdd vdd sg13_lv_pmos w=1u l=0.5u
 XIgn g_gndb g_gnd vss vss sg13_lv_nmos w=0.5u l=0.5u

@@ -6,7 +6,11 @@ Laoris calibrated: -3 dB cutoff of the filter at a given code
 Vd d 0 dc 0 ac 1
 .control
 set num_threads=1
-op
+* where gmin and source stepping fail (seen at ss, 1.32 V, 0 C) the operating point comes from a
+* 2 ms transient with the sources at their values from the start (every node settles within
+* 0.5 ms). Not with ramped sources: at tt a ramp of 0.5 ms ended on a second point (nbias 72 mV
+* against 151 mV, the cutoff 46 Hz), where it still sat after 10 ms.
+optran 1 1 1 1u 2m 0
 ac dec 200 0.1 10k
 let gdb = db(v(outp) - v(outn))
 let gph = 180/pi*cph(v(outp) - v(outn))

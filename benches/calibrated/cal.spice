@@ -7,7 +7,10 @@ Laoris calibrated, step 1: the whole circuit calibrates itself (4 ms, no tone)
 .include benches/laoris_sar.inc
 Vdd   vdd 0 pwl(0 0 20u {vdd})          ; the chip's supply, up in 20 us (a fixed supply can leave
 *                                         the DC point unsolved at ss_cold)
-Iref  iref 0 {iref_na*1n}                ; the chip sinks Iref (100 nA; iref_na from calibrated.py) out of the iref pin
+Biref iref 0 i = iref_na*1e-9*min(1, v(vdd)/vdd)*(1 - exp(-max(v(iref), 0)/25m))   ; iref_na (100) from calibrated.py
+*     the chip's sink: Iref, coming up with the supply (the reference is made from vdd), to
+*     0.03 % once its output has 0.2 V and nothing below 0 V. An ideal sink from t = 0 drags iref
+*     below ground while vdd is off and stalls the time step at ss_cold (vdd 0.59 V, 10.9 us).
 Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
 Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done laoris_sar t_rst=0.1m
 Vcms  cms 0 pwl(0 0 20u {vdd/2})                     ; the preamplifier at rest: CM vdd/2 behind 10 kOhm a side
@@ -15,7 +18,7 @@ Rsp   cms inp 10k
 Rsn   cms inn 10k
 Clp   outp 0 0.5p                       ; the next stage, 0.5 pF a side
 Cln   outn 0 0.5p
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12   ; 1 TOhm from every node: DC points of the MOhm-GOhm nodes (1 pS against 20 nS)
 .control
 set num_threads=1
 save v(vdd) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(done)

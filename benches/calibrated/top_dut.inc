@@ -27,7 +27,7 @@ Rsp   inp_s inp 10k                     ; the preamplifier's source impedance, e
 Rsn   inn_s inn 10k
 Clp   outp 0 0.5p                       ; the next stage, each side
 Cln   outn 0 0.5p
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12   ; 1 TOhm from every node: DC points of the MOhm-GOhm nodes (1 pS against 20 nS)
 * Starting guesses for the operating point: the ladder taps and the filter nodes at their common
 * mode (ngspice's DC solver otherwise can settle on a false point of the MOhm ladder at ss, 0 C;
 * the passband check of calibrated.py would refuse such a run).

@@ -1,0 +1,1119 @@
+#!/usr/bin/env python3
+"""model: the real-number model of Laoris against one draw of the whole circuit on transistors.
+
+signoff runs this once a corner and once a mismatch sample, with SIGNOFF_DIR, SIGNOFF_HEADER
+(models, temperature, seed, vdd) and SIGNOFF_NETLIST (the leaf cells). Every deck below is the
+header, the cells, circuits/{filter,replica,laoris}.spice and then the top instance `Xip ...
+laoris` as the first element, so that every deck of a run draws the same devices (mismatch draws
+follow instance order); the bench elements come after it. Each deck prints the drawn width of a
+few devices (fp_* lines) and the run fails unless they agree across decks.
+
+Transistor measurements (ngspice, one session a deck):
+  a1, a2  filter, cal_en = 0 (half unit on), codes 0-31 and 32-63, by `alter` of the code
+          sources: one .ac a code (0.1 Hz-1 kHz, 100 points a decade). X and OUT carry bench
+          networks of series L-C branches, each a short at one frequency only: at 0.1, 0.126 and
+          0.158 Hz they hold X and OUT at (0, 0), (1, 0) and (0, 1) V differential while the input
+          is driven with 1 V, so the currents into the networks give G1, G2, G3, G4 and X's own
+          conductance gX (OUT's is part of G4); from 1 Hz up they are open and the same sweep is the
+          filter's response: fc_transistor, 3.0103 dB below the 1 Hz gain. At code 32 the sweep
+          runs on to 100 kHz, where two more branches force X (79.4 kHz) and OUT (100 kHz): C1 and
+          C2 as differential totals with all their non-MIM loads. The DC point of each code also
+          gives V(nbias) (vgs of a dac6 device on nbias and vss).
+  b       replica, cal_en = 1, code 0, plates held at vcm by ammeters: a DC sweep of a bench
+          current into nbias (0 to 70 LSB) with chop = 0, then chop = 1, then the ladder taps
+          forced to +-2.5 mV. Chop swaps the cell's input and its outputs, so the plates' current
+          with chop = 0 is I(+Vq) and with chop = 1 is -I(-Vq): their mean over 2 Vq is the chopped
+          mean G of the window (offset cancelled), G_R(V(nbias)); the forced pair gives G at zero
+          input. A code changes the cells only through V(nbias) (pbias is made from it), so
+          G_R(code) = G_R(V1(code)), with V1 the nbias of that code at cal_en = 1: the injection
+          I_inj(V0(code)) of deck a's V0 less the half unit I_inj(V0(0)). (A code step is a
+          Newton failure in this circuit, 2 s of gmin stepping a code: a DC sweep of the code
+          itself cost 4.5 min for one table.)
+  e       at the code estimated from b, cal_en = 1: (1) G_R measured directly with the real code
+          lines (chop swept 0 to vdd, plates held): checks the map of b; (2) .ac 10-100 kHz with
+          L-C branches on the plates and the replica cell's outputs: C_tot (plates driven, cell
+          side free), Cs (cell side driven, plates held) and Cp = C_tot - Cs, at v(a,b) near
+          Vref/2; C_R_eff = (Cp + Cs)^2 / Cp (model rule 2: the cell side's charge reverses at the
+          chop); (3) comparator: plates driven through 10 kOhm, a slow DC search of v(a,b) - Vref
+          from -8 to +8 mV and back (40 uV steps): offset = mean of the rising and falling trips,
+          hysteresis = their difference; (4) lag on a 0.2 mV/us ramp from 8 mV below Vref, after
+          v(a,b) - Vref crosses the offset; (5) residual: vip and vin tied, one 64-period window
+          in transient (int_rst falls at 20 us, chop rises 32 periods later), v(a,b) at the
+          capture edge over Vref.
+Then the model (model/laoris_model.sv, Icarus, with rtl/laoris_cal.sv unmodified and a 128 kHz
+clock) takes the parameters that model.py writes to SIGNOFF_DIR/laoris_model_params.svh, runs the
+calibration and prints its code and the biquad's cutoff at that code.
+
+Figures: fc_hz, code, match_pct = 100 (fc_hz / fc_transistor_hz - 1) at the model's code, and the
+parameters at that code. Any failed simulation, unread or implausible figure, or a deck that drew
+other devices ends the run with a non-zero exit: a figure is never guessed.
+Cost (one core, schematic): about 2.6 s of ngspice a code for decks a1, a2 (one gmin-stepped DC
+point each), 15 s for b, 40 s for e: about 3.5 min of CPU a run; decks run LAORIS_MODEL_JOBS at a
+time (default 1; more on a machine with cores to spare).
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import laoris_meas as lm  # noqa: E402
+
+MeasureError = lm.MeasureError
+
+OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
+TIMEOUT_S = {"a1": 1200, "a2": 1200, "b": 600, "e": 900, "model": 300}
+T_CLK = 1.0 / 128e3            # the SAR's clock
+T_WIN = 64 * T_CLK             # the replica's window, 500 us
+LSB_NOM = 100e-9 / 32          # Iref / 32: the nominal DAC unit, for the injection grid only
+
+def dec_point(start, per_decade, k):
+    """The k-th frequency of `ac dec per_decade start ...` as ngspice makes it (acan.c: one
+    factor exp(ln 10 / N), multiplied in k times), so that an L-C branch can be tuned to it to the
+    last bit."""
+    delta = math.exp(math.log(10.0) / per_decade)
+    f = float(start)
+    for _ in range(k):
+        f *= delta
+    return f
+
+
+# deck a: frequency-selective bench branches (series L-C, a short only at its own frequency)
+F_HOLD = [dec_point(0.1, 100, k) for k in (0, 10, 20)]  # 0.1, 0.126, 0.158 Hz
+L_HOLD = 1e14                                           # H: at 1 Hz each branch is 6e14 Ohm
+F_CX, F_CO = dec_point(0.1, 100, 590), dec_point(0.1, 100, 600)   # 79.4 and 100 kHz: C1, C2
+C_SER_A = 1e-16            # F: off its frequency a branch is 1e13 Ohm at 150 Hz
+CAP_CODE = 32
+# deck e: the replica's capacitances, `ac dec 100 10k 100k`, points 80, 90, 100
+F_CT, F_CS, F_CP = (dec_point(1e4, 100, k) for k in (80, 90, 100))
+C_SER_E = 1e-14            # F: removed (altered to 1e-30 F) after the .ac
+
+
+# -------------------------------------------------------------------------------------------
+# measurement code (tests/test_model.py)
+# -------------------------------------------------------------------------------------------
+def read_table(path_or_text, names):
+    """Columns of a `wrdata` file (set wr_singlescale, wr_vecnames) as float arrays by name.
+
+    The header must hold every name asked for; every row must have as many numbers as the
+    header; no value may be nan or inf; at least one row.
+    """
+    if "\n" in path_or_text or not os.path.exists(path_or_text):
+        text = path_or_text
+        src = "table"
+    else:
+        with open(path_or_text) as f:
+            text = f.read()
+        src = os.path.basename(path_or_text)
+    lines = [l.split() for l in text.splitlines() if l.strip()]
+    if len(lines) < 2:
+        raise MeasureError("%s: no data rows" % src)
+    head = lines[0]
+    for n in names:
+        if head.count(n) != 1:
+            raise MeasureError("%s: column %s found %d times in %s" % (src, n, head.count(n), head))
+    rows = []
+    for k, l in enumerate(lines[1:]):
+        if len(l) != len(head):
+            raise MeasureError("%s: row %d has %d values, header %d" % (src, k, len(l), len(head)))
+        try:
+            rows.append([float(x) for x in l])
+        except ValueError:
+            raise MeasureError("%s: row %d is not numeric: %r" % (src, k, l))
+    a = np.array(rows)
+    if not np.all(np.isfinite(a)):
+        raise MeasureError("%s: nan or inf in the data" % src)
+    return {n: a[:, head.index(n)] for n in names}
+
+
+def index_of(freq, f, rel=1e-6):
+    """Index of the sweep point at frequency f; the sweep must contain it."""
+    k = int(np.argmin(np.abs(freq - f)))
+    if abs(freq[k] - f) > rel * f:
+        raise MeasureError("no sweep point at %.6g Hz (nearest %.6g)" % (f, freq[k]))
+    return k
+
+
+def solve_holds(vi, vx, vo, ix, io, tol=1e-6):
+    """G1, G2, gX, G3, G4 (S) from the three hold points (real parts of the phasors).
+
+    At each point k: ix = G1 vi - G2 vo - gX vx and io = G3 vx - G4 vo + g_io vi, where ix, io
+    are the differential currents that the cells drive into X and OUT. The holds must be what
+    they claim: (vx, vo) within tol of (0, 0), (1, 0), (0, 1).
+    """
+    vi, vx, vo, ix, io = (np.real(np.asarray(z, dtype=complex)) for z in (vi, vx, vo, ix, io))
+    if any(len(z) != 3 for z in (vi, vx, vo, ix, io)):
+        raise MeasureError("expected three hold points")
+    want = np.array([[0, 0], [1, 0], [0, 1]], dtype=float)
+    got = np.column_stack([vx, vo])
+    if np.max(np.abs(got - want)) > tol:
+        raise MeasureError("X/OUT holds off by %.3g V: %s" % (np.max(np.abs(got - want)), got.tolist()))
+    if np.min(np.abs(vi)) < 0.5:
+        raise MeasureError("input drive %s V at the holds" % vi.tolist())
+    ax = np.column_stack([vi, -vo, -vx])
+    g1, g2, gx = np.linalg.solve(ax, ix)
+    ao = np.column_stack([vx, -vo, vi])
+    g3, g4, gio = np.linalg.solve(ao, io)
+    g = dict(g1=g1, g2=g2, gx=gx, g3=g3, g4=g4, gio=gio)
+    for n in ("g1", "g2", "g3", "g4"):
+        if not (g[n] > 0 and math.isfinite(g[n])):
+            raise MeasureError("%s = %r S" % (n, g[n]))
+    return g
+
+
+def cap_from_phasors(i, v, f):
+    """Differential capacitance (F) of a node pair driven with v, taking i into its network.
+
+    i is the current that the node's own elements push into the bench network, so the node's
+    capacitance returns it as -j w C v: C = -Im(i / v) / w.
+    """
+    v = complex(v)
+    if abs(v) < 1e-3:
+        raise MeasureError("capacitance: drive %r V" % v)
+    c = -(complex(i) / v).imag / (2 * math.pi * f)
+    if not (c > 0 and math.isfinite(c)):
+        raise MeasureError("capacitance %r F" % c)
+    return c
+
+
+def cutoff_hz(freq, mag, f_ref=1.0):
+    """-3 dB frequency: the first point above f_ref where |H| falls to |H(f_ref)| / sqrt(2).
+
+    Interpolated linearly in log f against dB between the two points around it. mag is |H| (a
+    ratio, not dB). f_ref must be a sweep point.
+    """
+    freq = np.asarray(freq, dtype=float)
+    mag = np.asarray(mag, dtype=float)
+    if len(freq) != len(mag) or len(freq) < 3:
+        raise MeasureError("response: %d frequencies, %d magnitudes" % (len(freq), len(mag)))
+    if np.any(np.diff(freq) <= 0) or np.any(mag <= 0):
+        raise MeasureError("response: frequencies not rising or |H| not positive")
+    k0 = index_of(freq, f_ref)
+    target_db = 20 * math.log10(mag[k0]) - 10 * math.log10(2)
+    db = 20 * np.log10(mag)
+    for k in range(k0, len(freq) - 1):
+        if db[k] >= target_db > db[k + 1]:
+            x0, x1 = math.log10(freq[k]), math.log10(freq[k + 1])
+            t = (db[k] - target_db) / (db[k] - db[k + 1])
+            return 10 ** (x0 + t * (x1 - x0))
+    raise MeasureError("response never falls 3 dB below its %.3g Hz gain" % f_ref)
+
+
+def chop_mean_g(ia0, ia1, vq):
+    """The window's mean G: plates' current I(+Vq) with chop = 0 and -I(-Vq) with chop = 1.
+
+    Their sum is I(+Vq) - I(-Vq): the offset current cancels and G = (ia0 + ia1) / (2 Vq).
+    """
+    ia0, ia1, vq = (np.asarray(z, dtype=float) for z in (ia0, ia1, vq))
+    if np.any(np.abs(vq) < 1e-4):
+        raise MeasureError("replica input %s V" % vq)
+    g = (ia0 + ia1) / (2 * vq)
+    if np.any(g <= 0):
+        raise MeasureError("replica G not positive: %s" % g)
+    return g
+
+
+def c_r_eff(cp, cs):
+    """Effective C_R of the chopped window (model rule 2).
+
+    Both sides ramp together to v1 = Q / (Cp + Cs); at the swap the cell side meets the plates
+    reversed, v -> v1 (Cp - Cs) / (Cp + Cs); the second half adds Q / (Cp + Cs) again, so
+    v(T) = 2 Q Cp / (Cp + Cs)^2 = 2 Q / C_eff with C_eff = (Cp + Cs)^2 / Cp ~ Cp + 2 Cs.
+    """
+    if not (cp > 0 and cs >= 0):
+        raise MeasureError("C_R parts: plate %r F, cell side %r F" % (cp, cs))
+    return (cp + cs) ** 2 / cp
+
+
+def crossings(x, y, level, rising):
+    """x where y crosses level (linear interpolation), rising or falling."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float) - level
+    out = []
+    for k in range(len(y) - 1):
+        a, b = y[k], y[k + 1]
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            out.append(x[k] + (x[k + 1] - x[k]) * a / (a - b))
+    return out
+
+
+def trip_points(od_up, cmp_up, od_dn, cmp_dn, vhalf):
+    """Comparator trips of a DC search: (offset, hysteresis) in V.
+
+    od_* is v(a,b) - Vref along the rising and the falling sweep, cmp_* the output there. The
+    rising sweep must cross vhalf exactly once upwards, the falling one once downwards. offset is
+    their mean, hysteresis rising minus falling.
+    """
+    up = crossings(od_up, cmp_up, vhalf, True)
+    dn = crossings(od_dn, cmp_dn, vhalf, False)
+    if len(up) != 1 or len(dn) != 1:
+        raise MeasureError("comparator: %d rising and %d falling trips (one each expected)"
+                           % (len(up), len(dn)))
+    if crossings(od_up, cmp_up, vhalf, False) or crossings(od_dn, cmp_dn, vhalf, True):
+        raise MeasureError("comparator output chatters in the DC search")
+    return (up[0] + dn[0]) / 2, up[0] - dn[0]
+
+
+def lag_s(t, od, cmp, offset, vhalf):
+    """Comparator lag on a rising ramp: cmp rising through vhalf after od crosses the offset."""
+    tx = crossings(t, od, offset, True)
+    tc = crossings(t, cmp, vhalf, True)
+    if len(tx) != 1:
+        raise MeasureError("lag: the ramp crosses the trip %d times" % len(tx))
+    if len(tc) != 1:
+        raise MeasureError("lag: cmp rises %d times" % len(tc))
+    lag = tc[0] - tx[0]
+    if not lag > 0:
+        raise MeasureError("lag: cmp rose %.3g s before the ramp crossed" % -lag)
+    return lag
+
+
+def value_at(t, y, t0):
+    """y at t0 by linear interpolation; t0 must lie inside t."""
+    t = np.asarray(t, dtype=float)
+    if not (t[0] <= t0 <= t[-1]):
+        raise MeasureError("no data at t = %.6g s" % t0)
+    return float(np.interp(t0, t, y))
+
+
+def interp3(x, y, x0):
+    """y(x0) by three-point (quadratic) interpolation on a strictly rising x; x0 inside x."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if len(x) < 3 or np.any(np.diff(x) <= 0):
+        raise MeasureError("interpolation: x not strictly rising")
+    if not (x[0] - 1e-12 * abs(x[0]) <= x0 <= x[-1] + 1e-12 * abs(x[-1])):
+        raise MeasureError("interpolation: %.6g outside %.6g..%.6g" % (x0, x[0], x[-1]))
+    k = int(np.clip(np.searchsorted(x, x0) - 1, 0, len(x) - 3))
+    xs, ys = x[k:k + 3], y[k:k + 3]
+    v = 0.0
+    for i in range(3):
+        li = 1.0
+        for j in range(3):
+            if j != i:
+                li *= (x0 - xs[j]) / (xs[i] - xs[j])
+        v += ys[i] * li
+    return float(v)
+
+
+def map_codes(v_sweep, i_sweep, v0_codes):
+    """nbias of each code at cal_en = 1, from its nbias at cal_en = 0 (V0, with the half unit).
+
+    (v_sweep, i_sweep) is nbias against the injected current at code 0, cal_en = 1. The half
+    unit is the injection that reproduces code 0's V0: I_h = I_inj(V0(0)); code c at cal_en = 1
+    carries I_inj(V0(c)) - I_h. Returns (V1 per code, I_h, I1 per code).
+    """
+    v_sweep = np.asarray(v_sweep, dtype=float)
+    i_sweep = np.asarray(i_sweep, dtype=float)
+    if np.any(np.diff(v_sweep) <= 0):
+        raise MeasureError("nbias does not rise with the injected current")
+    i0 = [interp3(v_sweep, i_sweep, v) for v in v0_codes]
+    i_h = i0[0]
+    if not i_h > 0:
+        raise MeasureError("half unit %.4g A: cal_en = 0 gives no more current than cal_en = 1" % i_h)
+    i1 = [i - i_h for i in i0]
+    v1 = [interp3(i_sweep, v_sweep, i) for i in i1]
+    return v1, i_h, i1
+
+
+def biquad_fc(g1, g2, g3, g4, gx, c1, c2):
+    """-3 dB frequency of H = G1 G3 / ((s C1 + gX)(s C2 + G4) + G2 G3), by bisection in log f."""
+    for n, v in (("g1", g1), ("g2", g2), ("g3", g3), ("g4", g4), ("c1", c1), ("c2", c2)):
+        if not (v > 0 and math.isfinite(v)):
+            raise MeasureError("biquad: %s = %r" % (n, v))
+
+    def mag(f):
+        w = 2 * math.pi * f
+        return g1 * g3 / abs(complex(gx * g4 - w * w * c1 * c2 + g2 * g3, w * (c1 * g4 + c2 * gx)))
+
+    target = mag(0.0) / math.sqrt(2)
+    lo, hi = 1e-3, 1e9
+    if not (mag(lo) > target > mag(hi)):
+        raise MeasureError("biquad: no cutoff between %g and %g Hz" % (lo, hi))
+    for _ in range(200):
+        mid = math.sqrt(lo * hi)
+        if mag(mid) > target:
+            lo = mid
+        else:
+            hi = mid
+    return math.sqrt(lo * hi)
+
+
+def same_draw(fingerprints):
+    """All decks drew the same devices: {deck: {device: width}} agree within 1e-9 relative.
+
+    Returns the largest relative difference found.
+    """
+    decks = sorted(fingerprints)
+    if len(decks) < 2:
+        raise MeasureError("same draw: fewer than two decks to compare")
+    ref = fingerprints[decks[0]]
+    worst = 0.0
+    for d in decks[1:]:
+        fp = fingerprints[d]
+        if set(fp) != set(ref):
+            raise MeasureError("same draw: %s printed %s, %s printed %s"
+                               % (decks[0], sorted(ref), d, sorted(fp)))
+        for k in ref:
+            rel = abs(fp[k] - ref[k]) / abs(ref[k])
+            worst = max(worst, rel)
+    if worst > 1e-9:
+        raise MeasureError("decks drew different devices (widths differ by %.3g)" % worst)
+    return worst
+
+
+def echoed(text, name):
+    """A `name = value` line from a log, exactly once (laoris_meas.read_figure)."""
+    return lm.read_figure(text, name)
+
+
+# -------------------------------------------------------------------------------------------
+# netlist reading (instance names, never sizes)
+# -------------------------------------------------------------------------------------------
+def subckt_lines(text, name):
+    m = re.search(r"^\.subckt\s+%s\b.*?$(.*?)^\.ends" % re.escape(name), text, re.M | re.S | re.I)
+    if not m:
+        raise MeasureError("no subckt %s in the netlist" % name)
+    out, cur = [], ""
+    for l in m.group(1).splitlines():
+        l = l.split(";")[0].rstrip()
+        if not l or l.lstrip().startswith("*"):
+            continue
+        if l.startswith("+"):
+            cur += " " + l[1:]
+        else:
+            if cur:
+                out.append(cur)
+            cur = l
+    if cur:
+        out.append(cur)
+    return [l.split() for l in out]
+
+
+def first_mos(lines):
+    for t in lines:
+        if t[0][0] in "xX" and len(t) > 5 and t[5].lower() in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            return t[0].lower(), "n" + t[5].lower()
+    raise MeasureError("no sg13_lv MOS instance found")
+
+
+def instance_of(lines, cell):
+    for t in lines:
+        if t[0][0] in "xX" and any(x.lower() == cell for x in t[1:]) and \
+                [x for x in t[1:] if "=" not in x][-1].lower() == cell:
+            return t[0].lower()
+    raise MeasureError("no instance of %s" % cell)
+
+
+def probe_devices(cells_text):
+    """OSDI names of the devices whose drawn widths fingerprint the draw, and of the device that
+    gives V(nbias) (a dac6 MOS with gate nbias and source vss: its vgs)."""
+    circ = ""
+    for f in ("filter.spice", "replica.spice", "laoris.spice"):
+        with open(os.path.join(ROOT, "circuits", f)) as fh:
+            circ += fh.read() + "\n"
+    top = subckt_lines(circ, "laoris")
+    xf, xd = instance_of(top, "filter"), instance_of(top, "dac6")
+    xr, xc = instance_of(top, "replica"), instance_of(top, "comparator")
+    xg1 = instance_of(subckt_lines(circ, "filter"), "gm_cell")
+    xgr = instance_of(subckt_lines(circ, "replica"), "gm_cell")
+    gm = first_mos(subckt_lines(cells_text, "gm_cell"))
+    dac_lines = subckt_lines(cells_text, "dac6")
+    da = first_mos(dac_lines)
+    cm = first_mos(subckt_lines(cells_text, "comparator"))
+    fp = {
+        "fp_filter": "n.xip.%s.%s.%s.%s" % (xf, xg1, gm[0], gm[1]),
+        "fp_replica": "n.xip.%s.%s.%s.%s" % (xr, xgr, gm[0], gm[1]),
+        "fp_dac": "n.xip.%s.%s.%s" % (xd, da[0], da[1]),
+        "fp_cmp": "n.xip.%s.%s.%s" % (xc, cm[0], cm[1]),
+    }
+    vnb = None
+    for t in dac_lines:
+        if t[0][0] in "xX" and len(t) > 5 and t[5].lower() == "sg13_lv_nmos" and \
+                t[2].lower() == "nbias" and t[3].lower() == "vss":
+            vnb = "n.xip.%s.%s.nsg13_lv_nmos" % (xd, t[0].lower())
+            break
+    if vnb is None:
+        raise MeasureError("dac6 has no NMOS with gate nbias and source vss")
+    return fp, vnb
+
+
+# -------------------------------------------------------------------------------------------
+# decks
+# -------------------------------------------------------------------------------------------
+HEAD = """.include {root}/circuits/filter.spice
+.include {root}/circuits/replica.spice
+.include {root}/circuits/laoris.spice
+* the top instance first: every deck of the run draws the same devices
+Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
+Vdd   vdd 0 {vdd}
+Iref  iref 0 100n                       ; the chip sinks Iref = 100 nA out of the iref pin
+Ecm   hcm 0 xip.vcm 0 1                 ; bench copy of vcm for holds and drives
+"""
+# where gmin and source stepping fail, the operating point comes from a 2 ms transient with the
+# sources at their values from the start (as in the calibrated command's decks); 1 pS from every
+# node (rshunt) keeps the MOhm-GOhm nodes from false DC points.
+OPTRAN = "optran 1 1 1 1u 2m 0\n"
+NODESET = """.option method=gear reltol=1e-4 noopiter rshunt=1e12
+.nodeset v(xip.vcm)={vdd/2} v(xip.vrefp)={13*vdd/24} v(xip.vrefn)={11*vdd/24} v(xip.vip)={49*vdd/96} v(xip.vin)={47*vdd/96}
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xip.xfilt.xp)={vdd/2} v(xip.xfilt.xn)={vdd/2}
+"""
+
+
+def code_sources(code, vdd):
+    return "".join("Vb%d   b%d 0 %.6g\n" % (k, k, vdd * ((code >> k) & 1)) for k in range(5, -1, -1))
+
+
+def alter_code(code, vdd):
+    return "".join("alter vb%d dc = %.6g\n" % (k, vdd * ((code >> k) & 1)) for k in range(5, -1, -1))
+
+
+def fp_lines(fp):
+    s = ""
+    for k, dev in sorted(fp.items()):
+        s += "let %s = @%s[w]\nprint %s\n" % (k, dev, k)
+    return s
+
+
+def lc_branch(tag, node, f, l_or_c, amp):
+    """A series L-C branch from node, a short at f only, to a source of AC amplitude amp (or to
+    ground). l_or_c: ('L', value) fixes L, ('C', value) fixes C."""
+    w2 = (2 * math.pi * f) ** 2
+    if l_or_c[0] == "L":
+        lv, cv = l_or_c[1], 1 / (w2 * l_or_c[1])
+    else:
+        cv, lv = l_or_c[1], 1 / (w2 * l_or_c[1])
+    s = "L%s %s m%s %.17g\n" % (tag, node, tag, lv)
+    if amp == 0:
+        s += "C%s m%s 0 %.17g\n" % (tag, tag, cv)
+    else:
+        s += "C%s m%s s%s %.17g\nV%s s%s 0 dc 0 ac %.6g\n" % (tag, tag, tag, cv, tag, tag, amp)
+    return s
+
+
+def diff_network(name, p, n, branches):
+    """Ammeters from the node pair (p, n) to a network of L-C branches [(f, (L|C, v), amp)]:
+    each branch drives the pair with +amp/2 and -amp/2 at its frequency."""
+    s = "Vm%sp %s h%sp 0\nVm%sn %s h%sn 0\n" % (name, p, name, name, n, name)
+    for k, (f, lc, amp) in enumerate(branches):
+        s += lc_branch("%s%dp" % (name, k), "h%sp" % name, f, lc, amp / 2)
+        s += lc_branch("%s%dn" % (name, k), "h%sn" % name, f, lc, -amp / 2)
+    return s
+
+
+def deck_a(codes, vdd, fp, vnb):
+    hold = ("L", L_HOLD)
+    cap = ("C", C_SER_A)
+    body = HEAD + code_sources(codes[0], vdd) + """Vcal  cal_en 0 0                        ; after done: half unit on, replica off
+Virst int_rst 0 0
+Vchop chop 0 0
+Vcms  cms 0 {vdd/2}                     ; the preamplifier: CM vdd/2, 10 kOhm a side
+Vd    d 0 dc 0 ac 1
+Einp  inp_s cms d 0 0.5
+Einn  inn_s cms d 0 -0.5
+Rsp   inp_s inp 10k
+Rsn   inn_s inn 10k
+Clp   outp 0 0.5p                       ; the next stage, 0.5 pF a side
+Cln   outn 0 0.5p
+Rpa   xip.a hcm 1g                      ; the idle replica's plates: a DC point, nothing else
+Rpb   xip.b hcm 1g
+"""
+    body += "* X and OUT: holds at F_HOLD (0,0), (1,0), (0,1) V; C1 and C2 at F_CX, F_CO\n"
+    body += diff_network("x", "xip.xfilt.xp", "xip.xfilt.xn",
+                         [(F_HOLD[0], hold, 0), (F_HOLD[1], hold, 1), (F_HOLD[2], hold, 0),
+                          (F_CX, cap, 1), (F_CO, cap, 0)])
+    body += diff_network("o", "outp", "outn",
+                         [(F_HOLD[0], hold, 0), (F_HOLD[1], hold, 0), (F_HOLD[2], hold, 1),
+                          (F_CX, cap, 0), (F_CO, cap, 1)])
+    body += NODESET
+    ctl = ".control\nset num_threads=1\n" + OPTRAN + "set wr_singlescale\nset wr_vecnames\n"
+    ctl += "save v(d) v(outp) v(outn) v(inp) v(inn) v(xip.xfilt.xp) v(xip.xfilt.xn) " \
+           "i(vmxp) i(vmxn) i(vmop) i(vmon)\n"
+    ctl += fp_lines(fp)
+    for c in codes:
+        ctl += alter_code(c, vdd)
+        ctl += "ac dec 100 0.1 %s\n" % ("100k" if c == CAP_CODE else "1k")
+        ctl += """let vnb_c%d = @%s[vgs]
+print vnb_c%d
+let vo = v(outp) - v(outn)
+let vi = v(inp) - v(inn)
+let vx = v(xip.xfilt.xp) - v(xip.xfilt.xn)
+let ix = (i(vmxp) - i(vmxn))/2
+let io = (i(vmop) - i(vmon))/2
+let vd_re = real(v(d))
+let vd_im = imag(v(d))
+let vo_re = real(vo)
+let vo_im = imag(vo)
+let vi_re = real(vi)
+let vi_im = imag(vi)
+let vx_re = real(vx)
+let vx_im = imag(vx)
+let ix_re = real(ix)
+let ix_im = imag(ix)
+let io_re = real(io)
+let io_im = imag(io)
+wrdata a_c%d.txt vd_re vd_im vo_re vo_im vi_re vi_im vx_re vx_im ix_re ix_im io_re io_im
+destroy all
+""" % (c, vnb, c, c)
+    ctl += ".endc\n.end\n"
+    return body + ctl
+
+
+def injection_grid():
+    """Bench current into nbias along deck b's sweep: points (i_inj, chop, g_force, v_force)."""
+    grid = [0.5 * k * LSB_NOM for k in range(141)]          # 0 .. 70 LSB
+    pts = [(i, 0.0, 0.0, 0.0) for i in grid]                 # pass 1: chop = 0
+    pts += [(grid[-1], k / 60, 0.0, 0.0) for k in range(1, 61)]
+    pts += [(i, 1.0, 0.0, 0.0) for i in reversed(grid)]      # pass 2: chop = 1
+    vd = 2.5e-3
+    pts += [(0.0, 1.0, 1e-3 * k / 20, vd * k / 20) for k in range(1, 21)]
+    pts += [(i, 1.0, 1e-3, vd) for i in grid]                # pass 3: taps forced to +vd
+    pts += [(grid[-1], 1.0, 1e-3, vd * (1 - 2 * k / 10)) for k in range(1, 11)]
+    pts += [(i, 1.0, 1e-3, -vd) for i in reversed(grid)]     # pass 4: -vd
+    n = len(grid)
+    passes = {"p1": (0, n), "p2": (n + 60, 2 * n + 60), "p3": (2 * n + 80, 3 * n + 80),
+              "p4": (3 * n + 90, 4 * n + 90)}
+    return pts, passes
+
+
+def deck_b(vdd, fp):
+    pts, _ = injection_grid()
+
+    def pwl(col):
+        return "pwl(v(s)," + ",".join("%d,%.10g" % (k, p[col]) for k, p in enumerate(pts)) + ")"
+    body = HEAD + code_sources(0, vdd) + """Vcal  cal_en 0 {vdd}
+Virst int_rst 0 0
+Vs    s 0 0                             ; the sweep's position
+Bchop chop 0 V = {vdd}*%s
+Binj  0 xip.nbias I = %s
+Bg    g 0 V = %s
+Bvt   vt 0 V = %s
+* the taps forced (pass 3, 4) through a conductance g to vcm +- vt/2
+Bfp   0 xip.vip I = v(g)*(v(hcm) + v(vt)/2 - v(xip.vip))
+Bfn   0 xip.vin I = v(g)*(v(hcm) - v(vt)/2 - v(xip.vin))
+Vcms  cms 0 {vdd/2}
+Rsp   cms inp 10k
+Rsn   cms inn 10k
+Clp   outp 0 0.5p
+Cln   outn 0 0.5p
+Vap   xip.a hcm 0                       ; the plates held at vcm: their currents
+Vbn   xip.b hcm 0
+""" % (pwl(1), pwl(0), pwl(2), pwl(3))
+    body += NODESET
+    body += ".control\nset num_threads=1\n" + OPTRAN + """set wr_singlescale
+set wr_vecnames
+%s
+save v(s) v(xip.nbias) v(xip.vip) v(xip.vin) v(xip.vrefp) v(xip.vrefn) i(vap) i(vbn)
+dc vs 0 %d 1
+let vnb = v(xip.nbias)
+let vq = v(xip.vip) - v(xip.vin)
+let vref = v(xip.vrefp) - v(xip.vrefn)
+let ia = (i(vap) - i(vbn))/2
+wrdata b.txt vnb vq vref ia
+.endc
+.end
+""" % (fp_lines(fp), len(pts) - 1)
+    return body
+
+
+def deck_e(code, vdd, fp):
+    cap = ("C", C_SER_E)
+    body = HEAD + code_sources(code, vdd) + """Vcal  cal_en 0 {vdd}
+* int_rst and chop: DC levels, or the window in transient (rmode, cmode = 1)
+Vrmode rmode 0 0
+Vcmode cmode 0 0
+Vchopdc chopdc 0 0
+Birst int_rst 0 V = {vdd}*v(rmode)*pwl(time, 0,1, 20u,1, 20.02u,0)
+Bchop chop 0 V = v(chopdc) + {vdd}*v(cmode)*pwl(time, 0,0, 270u,0, 270.02u,1)
+Vcms  cms 0 {vdd/2}
+Rsp   cms inp 10k
+Rsn   cms inn 10k
+Clp   outp 0 0.5p
+Cln   outn 0 0.5p
+* (1) plates held at vcm through 1 mOhm and ammeters (altered to 1e15 to let them go)
+Rha   xip.a ha 1m
+Rhb   xip.b hb 1m
+Vha   ha hcm 0
+Vhb   hb hcm 0
+* (2) a DC point for the integrating plates: 1 MOhm and a bench current to v(a,b) ~ vdd/24
+Rab   xip.a xip.b 1e15
+Iab   xip.b xip.a dc 0
+* (3, 4) the comparator's input: v(a,b) = Vref + od + rmp through 10 kOhm a side
+Vs2   s2 0 0
+Bod   od 0 V = pwl(v(s2), 0,-8m, 400,8m, 800,-8m)
+Vrmp  rmp 0 dc 0 pwl(0 0 120u 24m)      ; 0.2 mV/us
+Bda   da 0 V = v(hcm) + (v(xip.vrefp) - v(xip.vrefn) + v(od) + v(rmp))/2
+Bdb   db 0 V = v(hcm) - (v(xip.vrefp) - v(xip.vrefn) + v(od) + v(rmp))/2
+Rda   da xip.a 1e15
+Rdb   db xip.b 1e15
+Ccmp  cmp 0 2f                          ; the SAR's synchroniser input
+* (5) vip and vin tied for the residual
+Rtie  xip.vip xip.vin 1e15
+"""
+    body += "* plates and the replica cell's outputs: C_tot at F_CT, Cs at F_CS, Cp at F_CP\n"
+    body += diff_network("p", "xip.a", "xip.b", [(F_CT, cap, 1), (F_CS, cap, 0), (F_CP, cap, 1)])
+    body += diff_network("s", "xip.xrep.outp", "xip.xrep.outn", [(F_CS, cap, 1), (F_CP, cap, 0)])
+    body += NODESET
+    cut = "* the capacitance branches out of the way of the DC searches and transients\n"
+    cut += "".join("alter c%s%d%s = 1e-30\n" % (n, k, sd) for n, nb in (("p", 3), ("s", 2))
+                   for k in range(nb) for sd in "pn")
+    body += ".control\nset num_threads=1\n" + OPTRAN + """set wr_singlescale
+set wr_vecnames
+%(fp)s
+* (1) G_R with the real code lines: chop swept from 0 to vdd, plates held
+save v(xip.nbias) v(xip.vip) v(xip.vin) v(xip.vrefp) v(xip.vrefn) i(vha) i(vhb) v(chop)
+dc vchopdc 0 %(vdd).6g %(step).6g
+let vnb = v(xip.nbias)
+let vq = v(xip.vip) - v(xip.vin)
+let vref = v(xip.vrefp) - v(xip.vrefn)
+let ia = (i(vha) - i(vhb))/2
+let ch = v(chop)
+wrdata e1.txt vnb vq vref ia ch
+destroy all
+* (2) capacitances of the replica, integrating at v(a,b) ~ vdd/24
+alter rha = 1e15
+alter rhb = 1e15
+alter rab = 1e6
+alter iab dc = %(iab).6g
+save v(xip.a) v(xip.b) v(xip.xrep.outp) v(xip.xrep.outn) i(vmpp) i(vmpn) i(vmsp) i(vmsn)
+ac dec 100 10k 100k
+let vp = v(xip.a) - v(xip.b)
+let vs = v(xip.xrep.outp) - v(xip.xrep.outn)
+let ip = (i(vmpp) - i(vmpn))/2
+let is = (i(vmsp) - i(vmsn))/2
+let vp_re = real(vp)
+let vp_im = imag(vp)
+let vs_re = real(vs)
+let vs_im = imag(vs)
+let ip_re = real(ip)
+let ip_im = imag(ip)
+let is_re = real(is)
+let is_im = imag(is)
+wrdata e2.txt vp_re vp_im vs_re vs_im ip_re ip_im is_re is_im
+destroy all
+%(cut)s* (3) comparator: slow DC search of v(a,b) - Vref, -8 mV to +8 mV and back
+alter rab = 1e15
+alter iab dc = 0
+alter rda = 1e4
+alter rdb = 1e4
+save v(xip.a) v(xip.b) v(xip.vrefp) v(xip.vrefn) v(cmp) v(vdd)
+dc vs2 0 800 1
+let dd = v(xip.a) - v(xip.b) - v(xip.vrefp) + v(xip.vrefn)
+let vc = v(cmp)
+wrdata e3.txt dd vc
+destroy all
+* (4) lag on 0.2 mV/us from 8 mV below the threshold
+tran 0.05u 100u 0 0.1u
+let dd = v(xip.a) - v(xip.b) - v(xip.vrefp) + v(xip.vrefn)
+let vc = v(cmp)
+wrdata e4.txt dd vc
+destroy all
+* (5) residual: vip and vin tied, one 64-period window, int_rst falls at 20 us
+alter rda = 1e15
+alter rdb = 1e15
+alter rtie = 1
+alter vrmode dc = 1
+alter vcmode dc = 1
+save v(xip.a) v(xip.b) v(int_rst) v(chop)
+tran 0.1u 530u 0 2u
+let vab = v(xip.a) - v(xip.b)
+let vr = v(int_rst)
+let vch = v(chop)
+wrdata e5.txt vab vr vch
+.endc
+.end
+""" % dict(fp=fp_lines(fp), vdd=vdd, step=vdd / 60, iab=vdd / 24 / 1e6, cut=cut)
+    return body
+
+
+# -------------------------------------------------------------------------------------------
+# running
+# -------------------------------------------------------------------------------------------
+def env(name):
+    v = os.environ.get(name)
+    if not v:
+        raise MeasureError("%s is not set: run this through signoff" % name)
+    return v
+
+
+def write_spiceinit(d):
+    pdk = env("PDK_ROOT")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += ["osdi %s/ihp-sg13g2/libs.tech/ngspice/osdi/%s.osdi" % (pdk, o) for o in OSDI]
+    with open(os.path.join(d, ".spiceinit"), "w") as f:
+        f.write("\n".join(lines) + "\n")
+
+
+BAD = re.compile(r"\berror\b|simulation\(s\) aborted|timestep too small|"
+                 r"DC solution failed|op failed|singular matrix|iteration limit|Unable to open|"
+                 r"no such vector|not found|unknown parameter|is not a valid", re.I)
+
+
+def check_log(tag, out, log):
+    bad = [l for l in out.splitlines() if BAD.search(l) and not l.startswith("OSDI(debug)")]
+    if bad:
+        raise MeasureError("%s: %s (see %s)" % (tag, bad[0].strip(), log))
+    # every operating point found: where source stepping failed, the transient op must have finished
+    if out.count("source stepping failed") > out.count("Transient op finished successfully"):
+        raise MeasureError("%s: no operating point (source stepping failed, no transient op; see %s)"
+                           % (tag, log))
+
+
+class Deck:
+    def __init__(self, d, tag, text):
+        self.d, self.tag = d, tag
+        self.path = os.path.join(d, "model_%s.spice" % tag)
+        self.log = os.path.join(d, "model_%s.log" % tag)
+        with open(self.path, "w") as f:
+            f.write(text)
+        self.proc = None
+        self.t0 = None
+
+    def start(self):
+        self.fh = open(self.log, "w")
+        self.t0 = time.time()
+        self.proc = subprocess.Popen(["ngspice", "-b", self.path], cwd=self.d, stdout=self.fh,
+                                     stderr=subprocess.STDOUT)
+
+    def done(self):
+        if self.proc.poll() is None:
+            if time.time() - self.t0 > TIMEOUT_S[self.tag]:
+                self.proc.kill()
+                self.proc.wait()
+                self.fh.close()
+                raise MeasureError("%s: ngspice ran past %d s" % (self.tag, TIMEOUT_S[self.tag]))
+            return False
+        self.fh.close()
+        self.seconds = time.time() - self.t0
+        with open(self.log) as f:
+            self.out = f.read()
+        if self.proc.returncode != 0:
+            raise MeasureError("%s: ngspice exit %d (see %s)" % (self.tag, self.proc.returncode, self.log))
+        check_log(self.tag, self.out, self.log)
+        return True
+
+
+def run_decks(decks, jobs, on_done=None):
+    """Run decks, at most jobs at a time; on_done(deck) may return more decks to run."""
+    queue, running, finished = list(decks), [], {}
+    try:
+        while queue or running:
+            while queue and len(running) < jobs:
+                dk = queue.pop(0)
+                dk.start()
+                running.append(dk)
+            time.sleep(0.5)
+            for dk in list(running):
+                if dk.done():
+                    running.remove(dk)
+                    finished[dk.tag] = dk
+                    if on_done:
+                        queue += on_done(dk) or []
+    finally:
+        for dk in running:
+            if dk.proc and dk.proc.poll() is None:
+                dk.proc.kill()
+                dk.proc.wait()
+    return finished
+
+
+def header_text():
+    with open(env("SIGNOFF_HEADER")) as f:
+        header = f.read()
+    with open(env("SIGNOFF_NETLIST")) as f:
+        cells = f.read()
+    return header, cells
+
+
+def assemble(title, header, cells, body, vdd):
+    return title + "\n" + header + "\n" + cells + "\n" + body.replace("{root}", ROOT)
+
+
+# -------------------------------------------------------------------------------------------
+# reading the decks
+# -------------------------------------------------------------------------------------------
+A_COLS = ["frequency", "vd_re", "vd_im", "vo_re", "vo_im", "vi_re", "vi_im", "vx_re", "vx_im",
+          "ix_re", "ix_im", "io_re", "io_im"]
+
+
+def read_a(d, log, codes):
+    """Per code: G1..G4, gX (S), fc_transistor (Hz), V0 = V(nbias); C1, C2 at CAP_CODE."""
+    res = {}
+    caps = None
+    for c in codes:
+        t = read_table(os.path.join(d, "a_c%d.txt" % c), A_COLS)
+        f = t["frequency"]
+        z = {n: t[n + "_re"] + 1j * t[n + "_im"] for n in ("vd", "vo", "vi", "vx", "ix", "io")}
+        ks = [index_of(f, fh) for fh in F_HOLD]
+        g = solve_holds(z["vi"][ks], z["vx"][ks], z["vo"][ks], z["ix"][ks], z["io"][ks])
+        h = z["vo"] / z["vd"]
+        k1 = index_of(f, 1.0)
+        lm.check_passband(20 * math.log10(abs(h[k1])), math.degrees(np.angle(h[k1])))
+        upto = f <= 1000 * (1 + 1e-9)
+        g["fc"] = cutoff_hz(f[upto], np.abs(h[upto]), 1.0)
+        g["v0"] = echoed(log, "vnb_c%d" % c)
+        if c == CAP_CODE:
+            kx, ko = index_of(f, F_CX), index_of(f, F_CO)
+            caps = (cap_from_phasors(z["ix"][kx], z["vx"][kx], F_CX),
+                    cap_from_phasors(z["io"][ko], z["vo"][ko], F_CO))
+        res[c] = g
+    return res, caps
+
+
+def read_b(d):
+    t = read_table(os.path.join(d, "b.txt"), ["vnb", "vq", "vref", "ia"])
+    pts, passes = injection_grid()
+    if len(t["vnb"]) != len(pts):
+        raise MeasureError("b: %d sweep points, %d expected" % (len(t["vnb"]), len(pts)))
+
+    def cut(p, rev):
+        a, b = passes[p]
+        sl = {k: v[a:b] for k, v in t.items()}
+        if rev:
+            sl = {k: v[::-1] for k, v in sl.items()}
+        return sl
+    p1, p2, p3, p4 = cut("p1", False), cut("p2", True), cut("p3", False), cut("p4", True)
+    i_inj = np.array([p[0] for p in pts[passes["p1"][0]:passes["p1"][1]]])
+    dv = np.max(np.abs(p1["vnb"] - p2["vnb"]))
+    if dv > 1e-4:
+        raise MeasureError("b: nbias differs by %.3g V between the chop passes" % dv)
+    g_work = chop_mean_g(p1["ia"], p2["ia"], p1["vq"])
+    dq = p3["vq"] - p4["vq"]
+    if np.any(dq < 1e-3):
+        raise MeasureError("b: forced input step %.3g V" % np.min(dq))
+    g_zero = (p3["ia"] - p4["ia"]) / dq
+    return dict(v=(p1["vnb"] + p2["vnb"]) / 2, i_inj=i_inj, g_work=g_work, g_zero=g_zero,
+                vq=float(np.mean(p1["vq"])), vref=float(np.mean(p1["vref"])),
+                vq_spread=float(np.ptp(p1["vq"])))
+
+
+def estimate_code(b):
+    """The code that the calibration lands near, from deck b with the nominal DAC unit and a
+    nominal 2.6 pF C_R: only where deck e measures its residual and capacitances."""
+    target = b["vref"] * 2.6e-12 / (b["vq"] * T_WIN)
+    best = 0
+    for c in range(64):
+        i1 = c * LSB_NOM
+        if i1 > b["i_inj"][-1]:
+            break
+        if interp3(b["i_inj"], b["g_work"], i1) <= target:
+            best = c
+    return best
+
+
+def read_e(d, vdd):
+    e1 = read_table(os.path.join(d, "e1.txt"), ["vnb", "vq", "vref", "ia", "ch"])
+    if not (abs(e1["ch"][0]) < 1e-6 and abs(e1["ch"][-1] - vdd) < 1e-6 * vdd):
+        raise MeasureError("e1: chop sweep from %.4g to %.4g V" % (e1["ch"][0], e1["ch"][-1]))
+    g_direct = float(chop_mean_g(e1["ia"][0], e1["ia"][-1], e1["vq"][0]))
+    v1_direct = float(e1["vnb"][0])
+    e2 = read_table(os.path.join(d, "e2.txt"), ["frequency", "vp_re", "vp_im", "vs_re", "vs_im",
+                                                "ip_re", "ip_im", "is_re", "is_im"])
+    f = e2["frequency"]
+    vp = e2["vp_re"] + 1j * e2["vp_im"]
+    vs = e2["vs_re"] + 1j * e2["vs_im"]
+    ip = e2["ip_re"] + 1j * e2["ip_im"]
+    is_ = e2["is_re"] + 1j * e2["is_im"]
+    kt, ks, kp = index_of(f, F_CT), index_of(f, F_CS), index_of(f, F_CP)
+    if abs(vp[ks]) > 1e-6 or abs(vs[kp]) > 1e-6:
+        raise MeasureError("e2: held side not at 0 V (%.3g, %.3g)" % (abs(vp[ks]), abs(vs[kp])))
+    c_tot = cap_from_phasors(ip[kt], vp[kt], F_CT)
+    cs = cap_from_phasors(is_[ks], vs[ks], F_CS)
+    cp_direct = cap_from_phasors(ip[kp], vp[kp], F_CP)
+    cp = c_tot - cs
+    e3 = read_table(os.path.join(d, "e3.txt"), ["v-sweep", "dd", "vc"])
+    n = len(e3["dd"])
+    if n != 801:
+        raise MeasureError("e3: %d points, 801 expected" % n)
+    os_v, hyst = trip_points(e3["dd"][:401], e3["vc"][:401], e3["dd"][400:], e3["vc"][400:], vdd / 2)
+    e4 = read_table(os.path.join(d, "e4.txt"), ["time", "dd", "vc"])
+    lag = lag_s(e4["time"], e4["dd"], e4["vc"], os_v, vdd / 2)
+    e5 = read_table(os.path.join(d, "e5.txt"), ["time", "vab", "vr", "vch"])
+    tf = crossings(e5["time"], e5["vr"], vdd / 2, False)
+    tc = crossings(e5["time"], e5["vch"], vdd / 2, True)
+    if len(tf) != 1 or len(tc) != 1:
+        raise MeasureError("e5: int_rst fell %d times, chop rose %d times" % (len(tf), len(tc)))
+    if abs((tc[0] - tf[0]) - T_WIN / 2) > 1e-8:
+        raise MeasureError("e5: chop %.4g s after int_rst, %.4g expected" % (tc[0] - tf[0], T_WIN / 2))
+    v_cap = value_at(e5["time"], e5["vab"], tf[0] + T_WIN)
+    return dict(g_direct=g_direct, v1_direct=v1_direct, vq=float(e1["vq"][0]),
+                vref=float(e1["vref"][0]), c_tot=c_tot, cs=cs, cp=cp, cp_direct=cp_direct,
+                offset=os_v, hyst=hyst, lag=lag, v_cap=v_cap)
+
+
+# -------------------------------------------------------------------------------------------
+# the model
+# -------------------------------------------------------------------------------------------
+def write_params(path, p, a, g_r):
+    def table(name, vals, what):
+        s = "  // %s\n  function automatic real %s(input logic [5:0] c);\n    case (c)\n" % (what, name)
+        for c in range(64):
+            s += "      6'd%d: %s = %.10e;\n" % (c, name, vals[c])
+        s += "      default: %s = 0.0;\n    endcase\n  endfunction\n" % name
+        return s
+    s = "// Laoris model parameters, written by benches/model.py from one ngspice draw of the\n"
+    s += "// whole circuit (%s). SI units.\n" % p["what"]
+    s += "  localparam real VQ = %.10e;      // replica input v(vip) - v(vin), V\n" % p["vq"]
+    s += "  localparam real VREF = %.10e;    // comparator threshold v(vrefp) - v(vrefn), V\n" % p["vref"]
+    s += "  localparam real CP = %.10e;      // C_R plate side, differential, F\n" % p["cp"]
+    s += "  localparam real CS = %.10e;      // replica cell side of the output chop, F\n" % p["cs"]
+    s += "  localparam real C1 = %.10e;      // X, differential total, F\n" % p["c1"]
+    s += "  localparam real C2 = %.10e;      // OUT, differential total, F\n" % p["c2"]
+    s += "  localparam real VOS = %.10e;     // comparator offset, V\n" % p["offset"]
+    s += "  localparam real LAG = %.10e;     // comparator lag on 0.2 mV/us, s\n" % p["lag"]
+    s += "  localparam real RESID = %.10e;   // v(a,b) at capture with zero input, / VREF\n" % p["resid"]
+    s += table("g_r", g_r, "replica's chopped mean G at VQ, cal_en = 1, S")
+    s += table("g1", [a[c]["g1"] for c in range(64)], "G1, cal_en = 0 (half unit on), S")
+    s += table("g2", [a[c]["g2"] for c in range(64)], "G2, S")
+    s += table("g3", [a[c]["g3"] for c in range(64)], "G3 = G3a + G3b, S")
+    s += table("g4", [a[c]["g4"] for c in range(64)], "G4 = G4a + G4b with OUT's own conductance, S")
+    s += table("gx", [a[c]["gx"] for c in range(64)], "X's own conductance, S")
+    with open(path, "w") as f:
+        f.write(s)
+
+
+def run_model(d):
+    vvp = os.path.join(d, "laoris_model.vvp")
+    log = os.path.join(d, "model_icarus.log")
+    cmd = ["iverilog", "-g2012", "-I", d, "-s", "laoris_model_run", "-o", vvp,
+           os.path.join(ROOT, "model", "laoris_model.sv"), os.path.join(ROOT, "rtl", "laoris_cal.sv")]
+    r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=TIMEOUT_S["model"])
+    out = r.stdout + r.stderr
+    if r.returncode != 0 or out.strip():
+        with open(log, "w") as f:
+            f.write(out)
+        raise MeasureError("iverilog: exit %d: %s" % (r.returncode, out.strip()[:300]))
+    r = subprocess.run(["vvp", "-n", vvp], cwd=d, capture_output=True, text=True,
+                       timeout=TIMEOUT_S["model"])
+    out = r.stdout + r.stderr
+    with open(log, "w") as f:
+        f.write(out)
+    if r.returncode != 0 or re.search(r"\berror\b|fatal", out, re.I):
+        raise MeasureError("model run: exit %d (see %s)" % (r.returncode, log))
+    code = echoed(out, "code")
+    if code != int(code) or not 0 <= code <= 63:
+        raise MeasureError("model code %r" % code)
+    return int(code), echoed(out, "fc_hz"), out
+
+
+def main():
+    d = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    jobs = int(os.environ.get("LAORIS_MODEL_JOBS", "1"))
+    write_spiceinit(d)
+    header, cells = header_text()
+    fp, vnb = probe_devices(cells)
+    what = "%s, seed %s" % (os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED") or "none")
+    t_start = time.time()
+
+    decks = [Deck(d, "a1", assemble("Laoris model, deck a1: filter G and cutoff, codes 0-31",
+                                    header, cells, deck_a(list(range(32)), vdd, fp, vnb), vdd)),
+             Deck(d, "a2", assemble("Laoris model, deck a2: filter G and cutoff, codes 32-63",
+                                    header, cells, deck_a(list(range(32, 64)), vdd, fp, vnb), vdd)),
+             Deck(d, "b", assemble("Laoris model, deck b: replica G against nbias",
+                                   header, cells, deck_b(vdd, fp), vdd))]
+    state = {}
+
+    def after(dk):
+        if dk.tag == "b":
+            state["b"] = read_b(d)
+            state["c_est"] = estimate_code(state["b"])
+            return [Deck(d, "e", assemble("Laoris model, deck e: replica, capacitances, comparator "
+                                          "and residual at code %d" % state["c_est"], header, cells,
+                                          deck_e(state["c_est"], vdd, fp), vdd))]
+        return []
+
+    done = run_decks(decks, jobs, after)
+    cpu = sum(dk.seconds for dk in done.values())
+
+    # the same devices in every deck
+    fps = {t: {k: echoed(dk.out, k) for k in fp} for t, dk in done.items()}
+    same_draw(fps)
+
+    a1, caps = read_a(d, done["a1"].out, range(32))
+    a2, caps2 = read_a(d, done["a2"].out, range(32, 64))
+    a = dict(a1)
+    a.update(a2)
+    c1, c2 = caps2
+    b = state["b"]
+    e = read_e(d, vdd)
+
+    # replica G at every code through nbias (deck b), checked against deck e's direct G_R
+    v1, i_h, i1 = map_codes(b["v"], b["i_inj"], [a[c]["v0"] for c in range(64)])
+    g_r = [interp3(b["v"], b["g_work"], v) for v in v1]
+    g_r0 = [interp3(b["v"], b["g_zero"], v) for v in v1]
+    ce = state["c_est"]
+    map_err = 100 * (g_r[ce] / e["g_direct"] - 1)
+    v1_err = 1e3 * (v1[ce] - e["v1_direct"])
+    if abs(map_err) > 0.3:
+        raise MeasureError("replica G through nbias %.3f %% off the direct measurement at code %d"
+                           % (map_err, ce))
+    cr_eff = c_r_eff(e["cp"], e["cs"])
+    resid = e["v_cap"] / b["vref"]
+    p = dict(what=what, vq=b["vq"], vref=b["vref"], cp=e["cp"], cs=e["cs"], c1=c1, c2=c2,
+             offset=e["offset"], lag=e["lag"], resid=resid)
+    write_params(os.path.join(d, "laoris_model_params.svh"), p, a, g_r)
+    code, fc_model, mlog = run_model(d)
+
+    # the model's biquad against this file's own arithmetic, and against the transistors
+    g = a[code]
+    fc_check = biquad_fc(g["g1"], g["g2"], g["g3"], g["g4"], g["gx"], c1, c2)
+    if abs(fc_model / fc_check - 1) > 1e-4:
+        raise MeasureError("model fc %.6g Hz, biquad here %.6g Hz" % (fc_model, fc_check))
+    fc_tr = g["fc"]
+    print("fc_hz = %.6g" % fc_model)
+    print("code = %d" % code)
+    print("match_pct = %.4g" % (100 * (fc_model / fc_tr - 1)))
+    print("fc_transistor_hz = %.6g" % fc_tr)
+    print("g1_ns = %.6g" % (1e9 * g["g1"]))
+    print("g2_ns = %.6g" % (1e9 * g["g2"]))
+    print("g3_ns = %.6g" % (1e9 * g["g3"]))
+    print("g4_ns = %.6g" % (1e9 * g["g4"]))
+    print("gx_ns = %.6g" % (1e9 * g["gx"]))
+    print("gr_ns = %.6g" % (1e9 * g_r[code]))
+    print("gr_zero_ns = %.6g" % (1e9 * g_r0[code]))
+    print("c1_pf = %.6g" % (1e12 * c1))
+    print("c2_pf = %.6g" % (1e12 * c2))
+    print("cr_eff_pf = %.6g" % (1e12 * cr_eff))
+    print("cr_plate_pf = %.6g" % (1e12 * e["cp"]))
+    print("cr_cell_side_pf = %.6g" % (1e12 * e["cs"]))
+    print("cr_sum_check_pct = %.4g" % (100 * ((e["cp_direct"] + e["cs"]) / e["c_tot"] - 1)))
+    print("cmp_offset_mv = %.5g" % (1e3 * e["offset"]))
+    print("cmp_hyst_mv = %.5g" % (1e3 * e["hyst"]))
+    print("cmp_lag_us = %.5g" % (1e6 * e["lag"]))
+    print("residual_pct = %.5g" % (100 * resid))
+    print("residual_code = %d" % ce)
+    print("vref_mv = %.6g" % (1e3 * b["vref"]))
+    print("vq_mv = %.6g" % (1e3 * b["vq"]))
+    print("half_unit_na = %.5g" % (1e9 * i_h))
+    print("lsb_na = %.5g" % (1e9 * (i1[63] - i1[0]) / 63))
+    print("replica_map_err_pct = %.4g" % map_err)
+    print("replica_map_nbias_err_mv = %.4g" % v1_err)
+    for c in sorted(set([max(code - 1, 0), min(code + 1, 63)])):
+        print("fc_transistor_c%d_hz = %.6g" % (c, a[c]["fc"]))
+    print("ngspice_cpu_s = %.0f" % cpu)
+    print("wall_s = %.0f" % (time.time() - t_start))
+    with open(os.path.join(d, "model_tables.csv"), "w") as f:
+        f.write("code,g1_ns,g2_ns,g3_ns,g4_ns,gx_ns,gr_ns,gr_zero_ns,v0_mv,v1_mv,fc_transistor_hz,"
+                "fc_model_hz\n")
+        for c in range(64):
+            q = a[c]
+            f.write("%d,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.5f,%.5f,%.6g,%.6g\n" % (
+                c, 1e9 * q["g1"], 1e9 * q["g2"], 1e9 * q["g3"], 1e9 * q["g4"], 1e9 * q["gx"],
+                1e9 * g_r[c], 1e9 * g_r0[c], 1e3 * q["v0"], 1e3 * v1[c], q["fc"],
+                biquad_fc(q["g1"], q["g2"], q["g3"], q["g4"], q["gx"], c1, c2)))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, subprocess.TimeoutExpired, OSError) as e:
+        print("model: %s" % e, file=sys.stderr)
+        sys.exit(1)

@@ -195,3 +195,93 @@ weak-inversion cells.
 Fix: `.option method=gear reltol=1e-4` and `.nodeset` of the ladder taps and the filter nodes in
 every deck that takes a DC point of the whole circuit; the calibrated command's passband check
 refuses a run whose point is false.
+
+## 2026-12-24 benches: the calibration deck timed out in CI (30 min at tt)
+Seen: the CI run of the redesign stopped the calibration deck at its 30-minute limit at tt;
+a development run at tt took 16 min.
+Cause: the bench clock was a free-running PWL source gated off by a behavioural source after
+n_clk periods. ngspice keeps every corner of the free-running source as a breakpoint to the end
+of the run, and restarts its time step small after each: the 16 ms of tone after done ran at the
+clock's step.
+Fix: the clock is one PULSE source with n_clk pulses (benches/laoris_sar.inc), so its
+breakpoints end with it: 12 min 26 s at tt (development run). Trap met on the way: a PULSE with a
+flat top of width 0 takes the default width (the whole period) and holds the clock high; the top
+is 1 ps wide.
+
+## 2026-12-24 benches: start-up stalls at ss_cold
+Seen: the start-up and calibration decks stalled at ss_cold (time step collapsed near 10.9 us,
+vdd at 0.59 V) with an ideal 100 nA Iref sink, and again at the preset of the replica's outputs.
+Cause: an ideal sink from t = 0 drags iref below ground while vdd is still coming up; the preset
+was a voltage source switched in and out by a PWL time point, a discontinuity at a MOhm node.
+Fix: Iref is a behavioural sink that comes up with the supply and softly to zero below 0 V
+(1 - exp(-v/25 mV)); the preset is a switch (`Esw`) with a finite on-resistance.
+
+## 2026-12-24 dac6: pbias came up slowly at ss_cold
+Seen: startup bench, ss_cold: the worst output CM settled 272.9 us after cal_en (limit 250) in
+the CI run of the redesign.
+Cause: pbias carries about 3200 um2 of PMOS gate (six cells and dac6's diode); at power-up
+dac6's pbias branch alone pulls it down from vdd.
+Fix: the branch doubled at the same current a finger (x 42/111 of I(nbias) into a PMOS diode of
+28 fingers instead of x 21/111 into 14): 177.7 us at ss_cold, 148.8 us at tt (development runs).
+
+## 2026-12-24 benches: false DC points at ss, 1.32 V, 0 C and in dac_code
+Seen: the calibrated command's .ac at ss_cold read a 1 Hz gain of -126.8 dB (CI run of the
+redesign); dac_code read its half unit from a point where the bias nodes floated.
+Cause: the whole-circuit DC point has nodes of MOhm to GOhm (ladder, bias gates, weak-inversion
+cells), where ngspice's Newton iteration and gmin stepping settled on non-physical points.
+Fix: `.option rshunt=1e12` (1 pS from every node, against 20 nS) in every deck that takes a DC
+point of the whole circuit or of dac6, and the operating point by a short transient ramp
+(`optran`) in the calibrated command's ac, noise and thd decks; the passband check refuses a run
+whose log says source stepping failed.
+
+## 2026-12-24 replica: CM loop at 47.4 deg at ff_hot
+Seen: cmfb bench, ff_hot, CI run of the redesign: the replica's CM loop had 47.36 deg (limit 50).
+Cause: the comparator's bootstrapped inputs took almost all the plates' capacitance to ground off
+the replica's CM loop, leaving its crossover near the cmc pole.
+Fix: 0.25 pF of MIM from each plate to vss (C_R's trimmed unit takes the differential share):
+73.2 deg at ff_hot (development run).
+
+## 2026-12-24 benches: dac_code called dac6 with the old ports
+Seen: CI run of the redesign: "Too few parameters for subcircuit type dac6" in dac_code.
+Cause: dac6 gained pbias and pbias_r; the bench's instance was not updated.
+Fix: the bench instance follows the port list; dac_code reads the half unit again (1.569 nA tt,
+1.568 ss_cold, development runs).
+
+## 2026-12-24 comparator: the filter's CM lagged vcm by 29 mV at done
+Seen: calibration, tt: done_cm_step 28.8 mV against 20 (development run). At done the whole
+ladder rose ~37 mV in 0.5 us (vrefp 83 mV) and decayed with ~25 us; the filter's CM followed late.
+Cause: a bench with the replica's and then the comparator's ladder connections moved to ideal
+sources showed the comparator as the source (ocm error 24.6 mV with it on the ladder, 6.5 mV
+without): when cal_en falls, its pair wells wa, wb step ~0.35 V to vdd, and through the
+reference devices' gate-to-well capacitance and the tap-cancellation MIMs put ~0.25 pC on the
+taps (5 x 1.25 pF of decoupling).
+Fix: NMOS switches between the taps and the reference gates (with their MIMs) open while cal_en
+is still high enough to keep XPwa, XPwb off; the charge stays on the comparator's side: 6.6 mV in
+the same bench. Calibration deck: done_cm_step 8.3 mV tt, 16.5 ss_cold, 3.6 ff_hot (development
+runs); at ss_cold 14 mV of it is the filter's static output CM offset from vcm, not the step.
+
+## 2026-12-24 benches: the transient operating point with ramped sources found a second point
+Seen: calibrated, tt, after the comparator's reference switches went in: cutoff 45.7 Hz, THD
+23 %, noise 6.9e7 uVrms; at ss_cold 42.7 Hz (development runs). Gmin and source stepping had
+failed and the operating point came from `optran 1 1 1 1u 2m 500u`: nbias 72 mV, a tail current
+of 0.18 nA (a plain DC solve of the same netlist before the change: nbias 151 mV, 1.28 nA).
+Cause: with the sources ramped over 0.5 ms the transient op settles on another point, and stays
+there after 10 ms; a transient from zero with the sources at their values from the start (uic),
+and the transient op without the ramp, both reach nbias 151 mV within 0.5 ms.
+Fix: `optran 1 1 1 1u 2m 0` in the calibrated command's decks and the model bench. That the
+circuit holds a second point under a slow common ramp of every source is not analysed yet (the
+start-up bench, with the supply's 20 us ramp and Iref coming up with it, reaches the intended
+point at tt, ss_cold and ff_hot); it stands in signoff/pending.
+
+## 2026-12-24 calibration: the cutoff at ff_hot is 5.7 % low (open)
+Seen: calibrated, ff_hot: code 18, cutoff 141.5 Hz against 150 +-5 % (tt: code 21, 148.7 Hz;
+development runs, extracted gm_cell). The calibration deck at ff_hot also ends at code 18, with
+the comparator's reference switches and without them (the first cut's comparator, same deck), so
+they are not the cause. From the .ac at codes 18 and 32, code 20 would give about 149 Hz: the
+search ends two codes (about 4.5 % of G) low.
+What is known: with every filter and replica node held at vcm (DC, cal_en = 1, code 20), the
+replica's G over its Vref/4 input is 19.04 nS and the filter's G1 18.70 nS at ff_hot (1.8 %
+apart), against 19.59 and 19.59 nS at tt. That accounts for under one code; the rest of the
+ramp's excess (about 2.7 %) is not located yet (candidates: C_R's effective value at ff, 70 C,
+charge at the reset and chop edges, the comparator's unequal plate loads, 21 and 52 fF).
+Status: first attempt, a diagnosis only; the row stands in signoff/pending with its figure.

@@ -1,12 +1,17 @@
-# The Laoris model (not built yet)
+# The Laoris model (calibration part drafted, not in sign-off yet)
 
-`model/laoris_model.sv` will be the real-number SystemVerilog model of the filter and its
-calibration that the specification asks for ("A real-number SystemVerilog model ..."), run by a
-command bench `model` (architecture, "Figures") that takes its parameters from one ngspice session
-on the top netlist at the same corner or mismatch sample, runs the RTL SAR (rtl/laoris_cal.sv)
-against the model's replica, and prints `model.fc_hz` and `model.match_pct`.
+`model/laoris_model.sv` is the real-number SystemVerilog model of the replica ramp, the comparator
+and the biquad that the specification asks for ("A real-number SystemVerilog model ..."), driven by
+the RTL SAR (rtl/laoris_cal.sv) in Icarus. Its command bench `model` (benches/model.py) takes its
+parameters from ngspice sessions on the top netlist at one corner or mismatch sample (the decks
+a1, a2, b and e described in its header), runs the model and prints `model.fc_hz` and
+`model.match_pct`.
 
-Until it exists, the rows mismatch_cutoff and model_agreement stand in signoff/pending.
+State: the bench is declared in benches/model.toml (`make model-bench`), not in the sign-off
+configuration. At tt on the extracted gm_cell its decks a1, a2 and b run; deck e stops with "time
+step too small" in its transient (development run), so no figure comes out yet and the rows
+mismatch_cutoff and model_agreement stand in signoff/pending. The signal path, large-signal G,
+noise and the long records are not in the model yet.
 
 ## Rules the model must follow
 
