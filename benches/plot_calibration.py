@@ -32,7 +32,7 @@ def main(sim, out):
     ax1.plot(t, 100 * done, lw=0.8, label="done (x100 mV/V)")
     ax1.set_ylabel("mV")
     ax1.legend(loc="upper right", fontsize=8)
-    ax1.set_title("Laoris: calibration then a 150 Hz, 100 mVpp tone (schematic, tt)")
+    ax1.set_title("Laoris: calibration then a 150 Hz, 100 mVpp tone (tt, gm_cell as extracted)")
     ax2.plot(t, 1e3 * (inp - inn), lw=0.8, label="input v(inp,inn)")
     ax2.plot(t, 1e3 * (outp - outn), lw=0.8, label="output v(outp,outn)")
     ax2.set_xlabel("time (ms)")

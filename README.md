@@ -13,58 +13,78 @@ capacitor, and the SAR searches the code at which its ramp just reaches the refe
 
 ```
  inp,inn (from the preamplifier, 10 kOhm)                               outp,outn (0.5 pF/side)
-   -->[G1]--+--> X (C1 = 15 pF)  --[G3]--+--> OUT (C2 = 7.5 pF) -------------------+-->
-            |   cmcx: G1, G2             |   cmco: G3, G4                           |
-            +<--[G2, inputs crossed]-----+------------------------------------------+
-                                         +<--[G4, inputs crossed: damping]----------+
- iref (100 nA) --> dac6 --nbias--> G1..G4     --nbias_r (cal_en)--> replica: gm_cell + C_R (5 pF),
-                        --ibias_cmp--> comparator                    chopped at mid-window
- ladder: vcm = vdd/2, vrefp/vrefn = vcm +- vdd/24
+   -->[G1]--+--> X (C1 = 30 pF)  --[G3: 2 cells]--+--> OUT (C2 = 30 pF) ----------+-->
+            |   cmcx: G1, G2                      |   cmco: G3, G4                  |
+            +<--[G2, inputs crossed]--------------+---------------------------------+
+                                                  +<--[G4: 2 cells, crossed]--------+
+ iref (100 nA) --> dac6 --nbias, pbias--> G1..G4  --nbias_r, pbias_r (cal_en)--> replica:
+                        --ibias_cmp--> comparator      gm_cell + C_R (2.5 pF), chopped at mid-window
+ ladder: vcm = vdd/2, vrefp/vrefn = vcm +- vdd/24 (Vref), vip/vin = vcm +- vdd/96 (Vref/4)
  replica plates a,b --> comparator (v(a,b) > vrefp - vrefn) --cmp--> laoris_cal (SAR, 128 kHz)
  laoris_cal --> code[5:0], cal_en, int_rst, chop, done (through kit buffers)
 ```
 
-C1 : C2 : C_R = 12 : 6 : 4 units of 1.25 pF cap_cmim, so w0 = 0.4714 / T with T = 64 / 128 kHz:
-the cutoff is set by a capacitor ratio and the clock.
+Each gm_cell is G = 20 nS at the calibrated code. The replica integrates Vref/4 for T = 64 clock
+periods onto C_R and the SAR sets G = 4 C_R / T; the filter's w0 = sqrt(2) G / C1 = 0.4714 / T.
+C1 : C2 : C_R = 24 : 24 : 2 units of 1.25 pF cap_cmim, so the cutoff is set by a capacitor ratio
+and the clock.
 
 | block | file | what it is |
 |---|---|---|
-| gm_cell | circuits/gm_cell.spice | current-division and cancellation OTA, internal Gm cell as degeneration, DDA CMFB on cmc |
-| dac6 | circuits/dac6.spice | 6-bit PMOS current DAC, 32 fixed units, half unit while cal_en = 0, replica bias switched break-before-make |
+| gm_cell | circuits/gm_cell.spice, layout/gm_cell.tcl | current-division and cancellation OTA (M : 1 : N = 8 : 16 : 1), strong-inversion MOS degeneration, folded output, DDA CMFB on cmc; drawn in Magic, every bench simulates it as extracted |
+| dac6 | circuits/dac6.spice | 6-bit PMOS current DAC, 8 fixed units, half unit while cal_en = 0, nbias and pbias, replica bias switched break-before-make |
 | replica | circuits/replica.spice | gm_cell integrating onto C_R, input and plates chopped at mid-window, reset shorts without tying to vcm |
-| comparator | circuits/comparator.spice | continuous-time differential-difference comparator, kit inverter output |
-| ladder | circuits/ladder.spice | rhigh string with decoupled taps |
+| comparator | circuits/comparator.spice | continuous-time differential-difference comparator, bootstrapped input wells, reference gates switched off the ladder while off, kit inverter output |
+| ladder | circuits/ladder.spice | rhigh string with decoupled taps (vcm, Vref, Vref/4) |
 | filter, laoris | circuits/filter.spice, circuits/laoris.spice | the levels above |
 | logic | rtl/laoris_cal.sv | the calibration SAR (co-simulated in ngspice with Icarus through d_cosim) |
 
 ## Results
 
-Schematic figures (ngspice on the transistor netlists; no layout is drawn yet), from the whole
-`signoff run` of signoff/laoris.toml (CI, `make test`), at the three locked corners: tt (1.2 V,
-27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs).
+From the whole `signoff run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone,
+2026-12-24, commit 082df12), at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). "Extracted": the gm_cell is
+simulated as extracted from its layout (every cell of the filter and the replica); dac6, the
+comparator, the ladder and the levels above are schematic, with estimated wire loads.
+"Schematic": no extracted device in the bench.
 
-| figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| calibration time, reset release to done | <= 4 ms | 3.53 | 3.53 | 3.53 | calibration |
-| calibrated code | 1..62 | 21 | 22 | 20 | calibration |
-| gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -2.48 | -2.26 | -2.99 | calibration |
-| power after calibration | <= 12 uW (tt) | 2.00 | | | calibration |
-| -3 dB cutoff at the calibrated code | 150 Hz +-5 % | 148.3 | 152.1 | 144.8 | calibrated |
-| cutoff untrimmed (code 32), for reference | none | 178.6 | 179.8 | 175.4 | calibrated |
-| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.92 | 0.87 | 0.78 | calibrated |
-| input-referred noise, 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 139 | 125 | 156 | calibrated |
-| CMFB phase margin, least of X, OUT, replica | >= 50 deg | 63.7 | 65.4 | 63.6 | cmfb |
-| start-up, worst output CM settling | <= 250 us | 118 | 154 | 110 | startup |
-| comparator lag on 0.2 mV/us | <= 2.5 us (own) | 2.30 | **2.53** | 2.47 | cmp_lag |
-| largest non-MIM share of a node | <= 5 % (own) | **7.7** | **7.0** | **8.8** | caps |
+| figure | limit | tt | ss_cold | ff_hot | bench | netlist |
+|---|---|---|---|---|---|---|
+| calibration time, reset release to done | <= 4 ms | 3.53 | 3.53 | 3.53 | calibration | extracted |
+| calibrated code | 1..62 | 21 | 21 | 18 | calibration | extracted |
+| gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.69 | calibration | extracted |
+| power after calibration | <= 12 uW (tt) | 0.93 | 0.77 | 1.32 | calibration | extracted |
+| filter output CM error after done | <= 20 mV (own) | 8.3 | 16.5 | 3.6 | calibration | extracted |
+| -3 dB cutoff at the calibrated code | 150 Hz +-5 % | 148.7 | 148.4 | **141.5** | calibrated | extracted |
+| cutoff untrimmed (code 32), for reference | none | 185.3 | 184.9 | 184.8 | calibrated | extracted |
+| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.20 | 0.25 | 0.14 | calibrated | extracted |
+| input-referred noise (inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 633 | calibrated | extracted |
+| output noise over the passband gain, for reference | none | 90 | 85 | 115 | calibrated | extracted |
+| CMFB phase margin, least of X, OUT, replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
+| start-up, worst output CM settling | <= 250 us | 152 | 178 | 131 | startup | extracted |
+| gm_cell G at code 22 | none | 20.8 nS | 22.8 nS | 19.2 nS | gm_code | extracted |
+| G(62)/G(22), G(1)/G(22) | >= 1.6, <= 0.66 (own) | 1.75, 0.42 | 1.76, 0.41 | 1.68, 0.50 | gm_code | extracted |
+| replica's compression at Vref/4 | <= 0.5 % (own) | 0.29 | 0.27 | 0.23 | gm_code | extracted |
+| gm_cell DC gain; headroom margin | >= 40 dB; >= 50 mV (own) | 59.3; 145 | 60.2; 79 | 56.0; 81 | gm_code | extracted |
+| one cell's G sigma, 20 samples at tt | <= 0.8 % (own) | 0.43 | | | gm_match | extracted |
+| comparator offset sigma, 20 samples | <= 0.7 mV (own) | 0.38 | | | cmp_offset | schematic |
+| comparator lag on 0.2 mV/us | <= 2.5 us (own) | 1.67 | 1.49 | 1.55 | cmp_lag | schematic |
+| dac6 half unit while cal_en = 0 | 1.4-1.72 nA (own) | 1.57 | 1.57 | 1.50 | dac_code | schematic |
+| largest non-MIM share of a node; tracking spread | <= 5 %; <= 1 % (own) | 4.29; 0.51 | 4.16; 0.39 | 4.57; 0.67 | caps | extracted |
 
-The two figures in bold miss the project's own budget lines and stand in signoff/pending with
-what was tried. Not built yet, and listed there too: the real-number model (mismatch and
-model-agreement rows), the SAR's logic bench, reset test and OpenROAD flow, the gm_cell layout,
-and three of the four planted faults. The THD stretch goal is missed. The last whole run ends
-SIGNOFF OPEN: nothing is signed off.
+The gm_cell configuration (signoff/gm_cell.toml) passes: DRC clean, LVS match, the cell's DC gain
+as drawn, and its planted layout fault caught. The cutoff at ff_hot (bold) misses its row: the
+search ends two codes low there; what is known is in docs/notes.md, and the row stands in
+signoff/pending. The noise stretch goal is missed at ff_hot (633 uVrms). Not built yet, and listed
+in signoff/pending too: the real-number model (its calibration part is drafted; the mismatch and
+model-agreement rows are not measured), the SAR's logic bench, reset test and OpenROAD flow, the
+crossings and mismatch-transistor records, two of the four planted faults, the datasheet. The
+last whole run ends SIGNOFF OPEN: nothing is signed off.
 
 ![calibration then a 150 Hz tone](docs/calibration.png)
+
+The plot: the calibration deck at tt (development run of commit 082df12's netlists, gm_cell as
+extracted), drawn by benches/plot_calibration.py (`make demo` draws the same into build/demo).
 
 ## Use
 
@@ -72,24 +92,29 @@ Two commands, from the project's root:
 
     make demo     # the whole circuit calibrating at typical: prints code, time and gain, and
                   # writes build/demo/calibration.png (the replica's ramps and the output)
-    make test     # builds the SAR, runs the project's own tests, then `signoff run` on every
-                  # configuration in signoff/, and prints signoff/pending; fails on SIGNOFF FAIL
+    make test     # builds the SAR and the gm_cell layout, runs the project's own tests, then
+                  # `signoff run` on every configuration in signoff/, and prints signoff/pending;
+                  # fails on SIGNOFF FAIL
+
+Outside CI (long): `make crossings` (the calibrated command over process x supply x temperature x
+passives and iref +-20 %, into docs/crossings.md), `make model-bench` and `make
+mismatch-transistor` (the model bench, drafted and not yet finishing; see model/README.md).
 
 The project needs, on the machine: ngspice 45 (with d_cosim and its Icarus bridge), Icarus
-Verilog, yosys with read_slang, Python 3 with NumPy (pytest is installed by `.ci/run`;
+Verilog, yosys with read_slang, Magic and Netgen, Python 3 with NumPy (pytest is installed by `.ci/run`;
 matplotlib by `make demo`), the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
 project's sign-off tool, which runs every bench at the typical, slow-cold and fast-hot corners and
 holds each figure to the specification's locked limits (signoff/laoris.limits.toml, an equal
 copy of the locked file). Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-CI (`.ci/run`, which calls `make test`) took 9 min 32 s on 8 cores on a clean clone
-(2026-12-24); the table above is from that run.
+CI (`.ci/run`, which calls `make test`) took 19 min 47 s on 8 cores on a clean clone
+(2026-12-24, commit 082df12); the table above is from that run.
 
 ## Layout of the project
 
-circuits/ (one block a file), benches/ (ngspice decks, the calibrated command and its
-measurement code), rtl/ (the SAR), model/ (the model's description; the model is not built yet),
-signoff/ (configuration, locked limits, open items), tests/ (tests of the measurement code, their
-cases, planted faults), docs/ (notes of design failures, review table, plots), doc/ (the second
-review's cases), .ci/run (CI).
+circuits/ (one block a file), layout/ (the gm_cell's Magic script and its make rules), benches/
+(ngspice decks, the calibrated command and its measurement code, the drafted model bench), rtl/
+(the SAR), model/ (the model's rules and its drafted calibration part), signoff/ (configurations,
+locked limits, open items), tests/ (tests of the measurement code, their cases, planted faults),
+docs/ (notes of design failures, review table, plots), .ci/run (CI).

@@ -281,7 +281,11 @@ they are not the cause. From the .ac at codes 18 and 32, code 20 would give abou
 search ends two codes (about 4.5 % of G) low.
 What is known: with every filter and replica node held at vcm (DC, cal_en = 1, code 20), the
 replica's G over its Vref/4 input is 19.04 nS and the filter's G1 18.70 nS at ff_hot (1.8 %
-apart), against 19.59 and 19.59 nS at tt. That accounts for under one code; the rest of the
-ramp's excess (about 2.7 %) is not located yet (candidates: C_R's effective value at ff, 70 C,
-charge at the reset and chop edges, the comparator's unequal plate loads, 21 and 52 fF).
+apart), against 19.59 and 19.59 nS at tt. With the half unit that the filter gets after done
+(+1.1 % of G) and the caps bench's tracking (-0.23 %), code 18 should give about 148.6 Hz, not
+141.5. The ramp itself (calibration deck's record, trial at code 20) ends at 115.2 mV: with the DC
+G_R that is C_R,eff = 2.273 pF, 3.8 % below the 2.363 pF that the caps bench gives for C_R with its
+non-MIM load at ff_hot. So the replica's ramp collects about 4 % more charge in transient than its
+DC G and capacitance account for; where from (a negative conductance on the plates, charge at the
+reset and chop edges, the comparator's bootstrapped inputs) is not located yet.
 Status: first attempt, a diagnosis only; the row stands in signoff/pending with its figure.

@@ -1,31 +1,44 @@
 # Review table
 
-One row for each finding of the design review of the plan (R1-R14) and for each case of the
-second review (S1-S3, described in "Cases from the second review of the plan" below): the test or run that would show it,
-and what that run gave. "Schematic" figures are ngspice on the transistor netlists, from the runs
-named; "not run" means exactly that. "signoff run" is the whole run of the project's configuration
-in CI (`.ci/run` on a clean clone, 2026-12-24, C2 trimmed to 0.77 pF); "development run" is a
-single `signoff sim` of one bench at one corner.
+One row for each finding of the design review of the plan (R1-R14), for each case of the second
+review (S1-S3, described in "Cases from the second review of the plan" below) and for each finding
+of the review of the first cut (R15-R23): the test or run that would show it, and what that run
+gave. Figures are ngspice on the transistor netlists, from the runs named: "extracted" where the
+bench simulates the gm_cell as extracted from its layout (every bench with a gm_cell in it since
+the redesign), "schematic" otherwise; "not run" means exactly that. "signoff run" is the whole run
+of the project's configuration in CI (`.ci/run` on a clean clone, 2026-12-24, commit 082df12)
+unless an older run is named; "development run" is a single `signoff sim` of one bench at one
+corner, or a plain ngspice deck where said. Rows R1-R14 and S1-S3 were first filled on the first
+cut; their figures below are from the redesign's run where it re-measured them.
 
 | finding | test or run | result |
 |---|---|---|
-| R1 synchroniser latency shortens the window | the RTL's first synchroniser flop takes cmp on the 64th edge after int_rst falls (rtl/laoris_cal.sv); in ngspice with the SAR in d_cosim, a cmp edge 63.5 cycles after int_rst falls is captured and one at 64.5 is not (development deck of the harness, tt, ss_cold, ff_hot); the calibrated cutoff at tt (calibrated.fc_hz) | RTL as stated; the 63.5/64.5-cycle check gave code 31 and 63 (bit 5 cleared only for the earlier edge) in a one-off development run, not kept as a project bench; calibrated cutoff 148.3 Hz at tt (-1.1 %), no 3 % high offset (schematic, signoff run) |
-| R2 truncating SAR | dac6's half unit while cal_en = 0: `dac_code.half_na` (row dac_half_unit); the sar bench placing G between two codes | half unit 1.57 nA tt, 1.57 ss_cold, 1.52 ff_hot against 1.5625 (schematic, signoff run); the sar bench is not built yet (pending sar_bench) |
+| R1 synchroniser latency shortens the window | the RTL's first synchroniser flop takes cmp on the 64th edge after int_rst falls (rtl/laoris_cal.sv); in ngspice with the SAR in d_cosim, a cmp edge 63.5 cycles after int_rst falls is captured and one at 64.5 is not (development deck of the harness, tt, ss_cold, ff_hot); the calibrated cutoff at tt (calibrated.fc_hz) | RTL as stated; the 63.5/64.5-cycle check gave code 31 and 63 (bit 5 cleared only for the earlier edge) in a one-off development run, not kept as a project bench; calibrated cutoff 148.7 Hz at tt (-0.9 %), no 3 % high offset (extracted, signoff run) |
+| R2 truncating SAR | dac6's half unit while cal_en = 0: `dac_code.half_na` (row dac_half_unit); the sar bench placing G between two codes | half unit 1.57 nA tt, 1.57 ss_cold, 1.50 ff_hot against 1.5625 (schematic, signoff run); the sar bench is not built yet (pending sar_bench) |
 | R3 replica offset | the chopped window (circuits/replica.spice); each sample's residual at zero input in the model bench; the mismatch row | chop built and running in every whole-circuit run; residual and mismatch runs not built yet (pending model, mismatch_cutoff) |
-| R4 mismatch budget | the mismatch row (model.fc_hz over 20 samples) and each sigma against its budget | not run: the model is not built yet (pending mismatch_cutoff) |
-| R5 DAC range centred too high | gm_code G ratios at every corner (rows gm_tracking_high, gm_tracking_low); the crossings run with iref +-20 % | G(62)/G(22) 1.73 tt, 1.73 ss_cold, 1.67 ff_hot (>= 1.6); G(1)/G(22) 0.61, 0.61, 0.65 (<= 0.66); calibrated codes 21, 22, 20 (schematic, signoff run); the crossings run is not done yet (pending crossings) |
-| R6 headroom at ss_cold | gm_code.margin_mv at every corner (row gm_headroom) | margin 140 mV tt, 118 ss_cold, 95 ff_hot (>= 50) (schematic, signoff run) |
-| R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise | replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt; the restarted search runs (startup, tt, development run); settle_us worst of all nodes 118 tt, 154 ss_cold, 110 ff_hot (schematic, signoff run). The restarted search is not followed to done in any bench |
-| R8 CMFB measured on a loop not in the filter | cmfb bench: each cmc node broken as built (X, OUT with load, replica with comparator), Blackman's impedance formula | pm X 82.6, OUT 82.9, replica 63.7 deg at tt; least 63.6 (ff_hot) to 65.4 (ss_cold) (schematic, signoff run). First cut had X at 38.5 deg: fixed (Design notes) |
-| R9 G4 a negative resistor | calibrated: 1 Hz gain within 1 dB of 0 and phase within 10 deg of 0 before fc is taken (laoris_meas.check_passband, tested) | 1 Hz gain -0.04 dB tt, -0.01 ss_cold, -0.23 ff_hot, phase -0.5 deg at each (schematic, signoff run); the check refuses an inverted or latched filter (tests) |
+| R4 mismatch budget | the mismatch row (model.fc_hz over 20 samples) and each sigma against its budget | not run: the model bench does not finish yet (pending mismatch_cutoff); the block budgets measured so far are in R20 and R22 |
+| R5 DAC range centred too high | gm_code G ratios at every corner (rows gm_tracking_high, gm_tracking_low); the crossings run with iref +-20 % | G(62)/G(22) 1.75 tt, 1.76 ss_cold, 1.68 ff_hot (>= 1.6); G(1)/G(22) 0.42, 0.41, 0.50 (<= 0.66); calibrated codes 21, 21, 18 (extracted, signoff run); the crossings run is not done yet (pending crossings) |
+| R6 headroom at ss_cold | gm_code.margin_mv at every corner (row gm_headroom) | margin 145 mV tt, 79 ss_cold, 81 ff_hot (>= 50) (extracted, signoff run) |
+| R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise | replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt; the restarted search runs (startup, tt, first cut, development run); settle_us worst of all nodes 152 tt, 178 ss_cold, 131 ff_hot (extracted, signoff run). The restarted search is not followed to done in any bench |
+| R8 CMFB measured on a loop not in the filter | cmfb bench: each cmc node broken as built (X, OUT with load, replica with comparator), Blackman's impedance formula | least of the three 75.7 deg tt, 79.3 ss_cold, 73.2 ff_hot (extracted, signoff run); X had 38.5 deg in the first cut and the replica 47.4 deg at ff_hot in the redesign's first CI run: both fixed (design notes) |
+| R9 G4 a negative resistor | calibrated: 1 Hz gain within 1 dB of 0 and phase within 10 deg of 0 before fc is taken (laoris_meas.check_passband, tested) | passband check passed at tt, ss_cold, ff_hot (extracted, signoff run); the check refuses an inverted or latched filter (tests). It does not catch a filter on a false operating point with a normal passband (design notes, second operating point) |
 | R10 comparator bias | dac6's ibias_cmp leg, switched in the comparator; nbias current at one code with cal_en 0 and 1 differs only by the half unit (dac_code) | ibias_cmp leg fixed on dac6's side; nbias current with cal_en 0 and 1 at code 22 differs by the half unit only, 1.57 nA at tt (dac_code, schematic, signoff run) |
-| R11 comparator lag on the ramp | cmp_lag bench at every corner (row cmp_lag) | 2.30 us tt, 2.53 ss_cold, 2.47 ff_hot against 2.5: missed at ss_cold, listed in signoff/pending (schematic, signoff run) |
-| R12 input devices load the nodes | caps bench: each node's capacitance over its MIM units and their spread (rows caps_non_mim, caps_tracking) | tracking spread 0.30 % tt, 0.91 % ss_cold, 0.93 % ff_hot (<= 1) with C2 trimmed (schematic, signoff run); OUT's non-MIM share 7.0-8.8 % against 5 %: missed, listed in signoff/pending |
+| R11 comparator lag on the ramp | cmp_lag bench at every corner (row cmp_lag) | 1.67 us tt, 1.49 ss_cold, 1.55 ff_hot against 2.5 (schematic, signoff run) |
+| R12 input devices load the nodes | caps bench: each node's capacitance over its MIM units and their spread (rows caps_non_mim, caps_tracking) | largest non-MIM share 4.29 % tt, 4.16 ss_cold, 4.57 ff_hot (<= 5); tracking spread 0.51, 0.39, 0.67 % (<= 1) (extracted, signoff run) |
 | R13 mid-level cmp becomes X | the harness's adc_bridge has one threshold (in_low = in_high = vdd/2), so cmp is 0 or 1 at the capture edge; a sar bench case with cmp at X | bridge as stated; an Icarus case with cmp = X is not built yet (pending sar_bench) |
-| R14 cal_en falling shorts nbias | dac6 break-before-make (row dac_break_before_make); filter output CM after done in the calibration run (row done_cm_step) | break-before-make 11.5 ns both ways at tt; output CM error after done 5.5 mV tt, 2.5 ss_cold, 2.5 ff_hot (<= 20) (schematic, signoff run) |
+| R14 cal_en falling shorts nbias | dac6 break-before-make (row dac_break_before_make); filter output CM after done in the calibration run (row done_cm_step) | break-before-make met at every corner (schematic, signoff run); output CM error after done 8.3 mV tt, 16.5 ss_cold, 3.6 ff_hot (<= 20) (extracted, signoff run), after the comparator's turn-off kick was fixed (28.8 mV at tt before, development run; design notes) |
 | S1 cutoff follows G2 G3 / G4 | the model with G1..G4 per sample and the full biquad ("The Laoris model", rule 1) | not built yet (pending review_biquad_terms) |
 | S2 plate swap reverses cell-side charge | effective C_R counts the cell-side capacitance twice (the replica's header; "The Laoris model", rule 2) | rule written; the transistor calibration includes the effect; the model is not built yet (pending review_chop_charge) |
-| S3 replica reset opened its CMFB | int_rst shorts a-b and outp-outn without vcm (circuits/replica.spice); startup bench measures the CMFB from either rail | fixed in the design; replica CM from either rail within 20 mV in 36 us and 20 us at tt (startup, schematic, development run) |
+| S3 replica reset opened its CMFB | int_rst shorts a-b and outp-outn without vcm (circuits/replica.spice); startup bench measures the CMFB from either rail | fixed in the design; replica CM from either rail within 20 mV in 36 us and 20 us at tt (startup, schematic, first cut, development run) |
+| R15 noise judged on another figure | calibrated.noise_uvrms is ngspice's inoise_total over 0.5 Hz-1 kHz, out_noise_referred_uvrms printed beside it; measurement tests (known answer, factor 2, garbled input) | inoise_total 482 uVrms tt, 439 ss_cold, 633 ff_hot (<= 800; stretch 500 missed at ff_hot); output noise over the passband gain 90, 85, 115 (extracted, signoff run) |
+| R16 large-signal error nulled at three corners | gm_code.compress_pct at every corner (the replica now integrates Vref/4 on a degeneration that is linear to first order); `make crossings` | compress 0.29 % tt, 0.27 ss_cold, 0.23 ff_hot (<= 0.5) (extracted, signoff run); `make crossings` exists but was not run (pending crossings) |
+| R17 S-shaped G moves large signals' cutoff | thd row and its stretch at every corner; the model's long records | THD 0.20 % tt, 0.25 ss_cold, 0.14 ff_hot (< 1.5, stretch 0.5 met) (extracted, signoff run); the long records are not built (pending model) |
+| R18 decks draw different mismatch | every deck of the calibrated command starts with the same top instance (benches/calibrated/top_dut.inc); `make mismatch-transistor` | the decks as stated; the 20-seed comparison is not run (pending mismatch_transistor) |
+| R19 rst_n released asynchronously | the reset synchroniser in the RTL; the Icarus reset test; a sar bench case | not built yet (pending logic_reset, sar_reset, sar_bench) |
+| R20 comparator offset never simulated | cmp_offset bench, 20 mismatch samples at tt (row cmp_offset) | offset sigma 0.38 mV (<= 0.7) (schematic, signoff run); per-sample offset in the model bench: not finishing yet (pending model) |
+| R21 two documentation folders | one docs/ folder; the second review's cases in docs/review.md | done: doc/ removed, its cases below |
+| R22 cells' own G mismatch sets the cutoff spread | gm_match: five cells on one dac6 at code 21, 20 samples at tt (row gm_match); the mismatch row; `make mismatch-transistor` | one cell's G sigma 0.43 % (<= 0.8) (extracted, signoff run); the mismatch row and the whole-circuit run are not measured (pending mismatch_cutoff, mismatch_transistor) |
+| R23 no clock leaves the SAR unknown | the Icarus reset test with no clock; a whole-circuit run with no clock | not built yet (pending logic_reset, sar_reset) |
 
 ## Cases from the second review of the plan
 
