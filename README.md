@@ -75,7 +75,9 @@ comparator, the ladder and the levels above are schematic, with estimated wire l
 The gm_cell configuration (signoff/gm_cell.toml) passes: DRC clean, LVS match, the cell's DC gain
 as drawn, and its planted layout fault caught. The cutoff at ff_hot (bold) misses its row: the
 search ends two codes low there; what is known is in docs/notes.md, and the row stands in
-signoff/pending. The noise stretch goal is missed at ff_hot (633 uVrms). Not built yet, and listed
+signoff/pending. The noise stretch goal is missed at ff_hot (633 uVrms). signoff notes that the operating points of
+the startup, gm_code, cmp_lag and cmp_offset benches came from ngspice's transient fallback (gmin
+and source stepping failed), so a node there may float or be unsettled; not examined yet. Not built yet, and listed
 in signoff/pending too: the real-number model (its calibration part is drafted; the mismatch and
 model-agreement rows are not measured), the SAR's logic bench, reset test and OpenROAD flow, the
 crossings and mismatch-transistor records, two of the four planted faults, the datasheet. The

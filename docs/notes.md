@@ -288,4 +288,19 @@ G_R that is C_R,eff = 2.273 pF, 3.8 % below the 2.363 pF that the caps bench giv
 non-MIM load at ff_hot. So the replica's ramp collects about 4 % more charge in transient than its
 DC G and capacitance account for; where from (a negative conductance on the plates, charge at the
 reset and chop edges, the comparator's bootstrapped inputs) is not located yet.
-Status: first attempt, a diagnosis only; the row stands in signoff/pending with its figure.
+Second look (plain ngspice decks at ff_hot: one replica window at code 20 with ideal int_rst and
+chop, gm_cell as extracted): the window ends at 115.2 mV chopped, 113.5 mV without chop, 114.8 mV
+with the comparator taken off the plates; with the replica's inputs tied to vcm it ends at
++2.1 mV with the comparator on the plates and 0.0 mV without. So the comparator puts about 10 pA
+of differential current on the plates that the chop cannot cancel (at the window's start pair A's
+plate device carries most of its tail and pair B's little; the gate leakage of the 120 um2 input
+devices at ff, 70 C is the likely path, not yet confirmed), about 1.9 % of the ramp; the same
+current is in the 1.8 % "G_R above G1" of the DC hold above, so those are one effect, not two.
+The larger part is on the filter's side: G1 at cal_en = 1 (18.70 nS at code 20), scaled to code
+18 with the half unit, and C1 with its non-MIM load (caps bench) predict 146.0 Hz at ff_hot; the
+.ac gives 141.5 (-3.1 %), while at tt the same estimate gives 148.8 Hz against 148.7 measured.
+So G2, G3 or G4 in the filter differ from G1 at ff_hot by a few %, or X's or OUT's common mode
+moves them; not measured yet (the model bench's deck a measures G1-G4 separately; it does not
+finish yet).
+Status: two looks, diagnosis only, no fix tried; the row stands in signoff/pending with its
+figure.
