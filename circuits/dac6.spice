@@ -162,14 +162,19 @@ XNp16 np16 nbias vss vss sg13_lv_nmos w=42u l=5u ng=14
 XPd  pbias pbias vdd vdd sg13_lv_pmos w=14u l=40u ng=28
 * -- replica pbias switch: PMOS T from pbias while cal_en = 1, pbias_r to vdd while cal_en = 0 ----
 * Minimum gates facing pbias (at most ~0.7 V across their oxide, so their tunnelling is negligible
-* against the ~40 nA pbias branch); the T's middle node goes to vss while open.
+* against the ~40 nA pbias branch); the T's middle node goes low while open. Its pull-down is a PMOS
+* gated by g_on: while the T passes, its gate sits at vdd over a source at pbias (VSG ~ -0.25 V),
+* off by a decade more than an NMOS at VGS = 0. An NMOS there (w=0.15u l=0.5u) sank 2.8 nA of the
+* 36 nA pbias branch at ff_hot while cal_en = 1 only: the replica's PMOS currents ran 8 % above the
+* filter's and the search ended a code low (cutoff 141.5 Hz). While open, it holds m_q at about
+* |Vtp|, where XSq1 still sees VSG = -0.25 V.
 XIon g_onb g_on vss vss sg13_lv_nmos w=0.5u l=0.5u
 XIop g_onb g_on vdd vdd sg13_lv_pmos w=1u l=0.5u
 XIgn g_gndb g_gnd vss vss sg13_lv_nmos w=0.5u l=0.5u
 XIgp g_gndb g_gnd vdd vdd sg13_lv_pmos w=1u l=0.5u
 XSq1 pbias   g_onb  m_q   vdd sg13_lv_pmos w=0.15u l=0.5u
 XSq2 m_q     g_onb  pbias_r vdd sg13_lv_pmos w=0.15u l=0.5u
-XSqn m_q     g_onb  vss   vss sg13_lv_nmos w=0.15u l=0.5u
+XSqn m_q     g_on   vss   vdd sg13_lv_pmos w=0.15u l=0.5u   ; pull-down, off while the T passes
 XSv1 pbias_r g_gndb m_v   vdd sg13_lv_pmos w=0.15u l=0.5u
 XSv2 m_v     g_gndb vdd   vdd sg13_lv_pmos w=0.15u l=0.5u
 XSvn m_v     g_gndb vss   vss sg13_lv_nmos w=0.15u l=0.5u
