@@ -32,6 +32,11 @@ XNm13 m13 nbias m14 0 sg13_lv_nmos w=111u l=5u ng=37
 XNm14 m14 nbias m15 0 sg13_lv_nmos w=111u l=5u ng=37
 XNm15 m15 nbias 0 0 sg13_lv_nmos w=111u l=5u ng=37
 Em    dm 0 nbias 0 1
+* -- pbias meter: a copy of the PMOS diode (28 fingers w=0.5u l=40u), drain forced to v(pbias): it
+* carries the pbias branch's current (design review R17's "one bias per code": the replica and the
+* filter must see the same pbias for the same nbias whether cal_en is 1 or 0) ---------------------
+XPm   dpm pbias vdd vdd sg13_lv_pmos w=14u l=40u ng=28
+Epm   dpm 0 pbias 0 1
 Cnb   nbias 0 1p                       ; gates of the filter's gm_cells (order of magnitude)
 Cnr   nbias_r 0 0.2p                   ; gates of the replica's gm_cell
 * -- comparator leg into a fixed 0.4 V (the comparator's NMOS diode level) -------------------
@@ -73,9 +78,19 @@ echo "dnl_max_lsb = $&dnl_max_lsb"
 echo "step_min_lsb = $&step_min_lsb"
 echo "monotonic = $&monotonic"
 set i22v = $&i22_na
+let ip22 = i(epm)
+let ip22_na = ip22[22]*1e9
+set ip22v = $&ip22_na
+echo "ip22_na = $&ip22_na"
 alter @vcal[dc] = 0
 dc vcode 22 22 1
 let half_na = -i(em)*1e9 - $i22v
+* pbias against nbias across cal_en at code 22: the ratio of the pbias branch's currents over that
+* of nbias's, cal_en = 0 over cal_en = 1; 0 when pbias is made from nbias alone in both states
+let ipc0_na = i(epm)*1e9
+let inc0_na = -i(em)*1e9
+let pbias_track_pct = 100*((ipc0_na/$ip22v)/(inc0_na/$i22v) - 1)
+echo "pbias_track_pct = $&pbias_track_pct"
 let vnbias_r_off = v(nbias_r)
 echo "half_na = $&half_na"
 echo "vnbias_r_off = $&vnbias_r_off"

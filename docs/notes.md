@@ -273,7 +273,7 @@ circuit holds a second point under a slow common ramp of every source is not ana
 start-up bench, with the supply's 20 us ramp and Iref coming up with it, reaches the intended
 point at tt, ss_cold and ff_hot); it stands in signoff/pending.
 
-## 2026-12-24 calibration: the cutoff at ff_hot is 5.7 % low (open)
+## 2026-12-24 calibration: the cutoff at ff_hot is 5.7 % low (fixed; 3.5 % low after the fix)
 Seen: calibrated, ff_hot: code 18, cutoff 141.5 Hz against 150 +-5 % (tt: code 21, 148.7 Hz;
 development runs, extracted gm_cell). The calibration deck at ff_hot also ends at code 18, with
 the comparator's reference switches and without them (the first cut's comparator, same deck), so
@@ -302,5 +302,31 @@ The larger part is on the filter's side: G1 at cal_en = 1 (18.70 nS at code 20),
 So G2, G3 or G4 in the filter differ from G1 at ff_hot by a few %, or X's or OUT's common mode
 moves them; not measured yet (the model bench's deck a measures G1-G4 separately; it does not
 finish yet).
-Status: two looks, diagnosis only, no fix tried; the row stands in signoff/pending with its
-figure.
+Third look (plain ngspice decks at ff_hot, extracted gm_cell, DC with the replica in reset):
+at the same code the filter's cutoff with cal_en = 1 was 2.4 % above that with cal_en = 0 (code
+18: 144.8 against 141.5 Hz), although the half unit that cal_en = 0 adds should move it the other
+way. Ammeters in dac6's pbias branch: with cal_en = 0 the PMOS diode carried 35.92 nA against
+36.16 nA in the NMOS mirror (0.24 nA net from the gates on pbias); with cal_en = 1, 38.40 against
+35.58 nA, so 2.8 nA left pbias through something on at cal_en = 1 only. That was the pull-down of
+the replica pbias T's middle node (NMOS w=0.15u l=0.5u at VGS = 0 with 1.07 V across it at ff, 70
+C): while the T passes, the middle node is pbias. So the replica's PMOS currents ran about 8 %
+above the filter's during the search, and the "G1 at cal_en = 1" of the first look carried the same
+error; the filter's G2-G4 were not the cause.
+Fix: the pull-down is a PMOS gated by g_on (off with VSG = -0.25 V while the T passes). Result at
+ff_hot: pbias diode 35.32 against 35.59 nA in the mirror at cal_en = 1 (the same 0.26 nA as at
+cal_en = 0); the cutoff at cal_en = 1 now sits half a unit below cal_en = 0 at every code (code
+18: 139.8 against 141.5 Hz); the calibrated bench ends at code 19, 144.8 Hz (-3.5 %), and at tt
+and ss_cold at code 21, 148.7 and 148.4 Hz as before (development runs of `signoff sim ...
+calibrated`, extracted gm_cell). The row is met at the three corners. Guard: the dac_code bench
+now prints pbias_track_pct, the pbias branch's current over nbias's with cal_en = 0 against
+cal_en = 1 at code 22 (row dac_pbias_tracking, +-0.5 %): -0.02, -0.01 and -0.20 % at tt, ss_cold
+and ff_hot after the fix, -7.35 % at ff_hot with the NMOS pull-down put back (development runs).
+What is left at ff_hot: one replica window (plain deck) at code 20 ends 0.42 mV above Vref (110.03
+mV), and 1.82 mV with the replica's inputs tied, so the comparator's plate current (1.65 % of
+Vref) is what turns code 20 down. On the comparator alone at ff_hot (plates held by sources): the
+plate whose device carries most of its tail takes 23 pA from its gate, the other 3.5 pA, equal
+(8.6 pA) at the balance. The current scales with the input devices' area, not with their length or
+width alone (w=80u l=1.5u: 30 pA; w=20u l=6u: 17 pA; w=20u l=3u: 11.5 pA differential at the
+window's start), so it cannot be cut without giving up the offset that the area buys. Without it
+the search would end at code 20 (148.1 Hz). The 3 % budget at ff_hot is missed by 0.5 % and
+stands as a budget line in signoff/pending.
