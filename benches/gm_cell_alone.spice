@@ -8,6 +8,8 @@ Laoris gm_cell alone: the drawn core's DC gain, transconductance and supply at c
 *   g_ns     G, the slope of the differential output current over vd = +-2.5 mV
 *   gain_db  DC gain: G over the output conductance, outputs moved +-4 mV differentially
 *   idd_na   the cell's own supply current at vd = 0
+*   lin100_pct, lin150_pct  the output current at vd = 100, 150 mV against G vd, in % (no row;
+*            the budget's linear range); ginc150_ratio  the slope at 150 mV over G
 * -- supplies ----------------------------------------------------------------------------------
 Vdd   vdd 0 {vdd}                       ; supply of the bias copy (dac6's side)
 Vddc  vddc 0 {vdd}                      ; the gm_cell's own supply, metered: idd
@@ -75,6 +77,22 @@ Eon   onx vcm do 0 -0.5
   echo "g_ns = $&g_ns"
   echo "idd_na = $&idd_na"
   set gv = "$&g"
+  * linear range (architecture, "Budgets": +-150 mV): the differential output current at vd = 100
+  * and 150 mV against G vd (large-signal, both signs averaged), and the slope there against G
+  dc Vd -0.16 0.16 0.005
+  let io = (i(vop)-i(von))/2
+  meas dc i100p find io at=0.1
+  meas dc i100m find io at=-0.1
+  meas dc i150p find io at=0.15
+  meas dc i150m find io at=-0.15
+  meas dc i145p find io at=0.145
+  meas dc i155p find io at=0.155
+  let lin100_pct = 100*((i100p - i100m)/(2*0.1*$gv) - 1)
+  let lin150_pct = 100*((i150p - i150m)/(2*0.15*$gv) - 1)
+  let ginc150_ratio = (i155p - i145p)/0.01/$gv
+  echo "lin100_pct = $&lin100_pct"
+  echo "lin150_pct = $&lin150_pct"
+  echo "ginc150_ratio = $&ginc150_ratio"
   * output conductance: the outputs moved +-4 mV differentially, vd = 0
   dc Vdo -0.004 0.004 0.004
   let io = (i(vop)-i(von))/2

@@ -47,9 +47,11 @@ calibration and prints its code and the biquad's cutoff at that code.
 Figures: fc_hz, code, match_pct = 100 (fc_hz / fc_transistor_hz - 1) at the model's code, and the
 parameters at that code. Any failed simulation, unread or implausible figure, or a deck that drew
 other devices ends the run with a non-zero exit: a figure is never guessed.
-Cost (one core, schematic): about 2.6 s of ngspice a code for decks a1, a2 (one gmin-stepped DC
-point each), 15 s for b, 40 s for e: about 3.5 min of CPU a run; decks run LAORIS_MODEL_JOBS at a
-time (default 1; more on a machine with cores to spare).
+Cost (one core, schematic, before the transient operating point): about 2.6 s of ngspice a code for
+decks a1, a2 (one gmin-stepped DC point each), 15 s for b, 40 s for e. At tt on the extracted
+gm_cell (development runs): b 170 s, e 157 s; in a1, a2 each code's point falls through gmin and
+source stepping to the 2 ms transient op (4 min 42 s for code 0), so those decks run past their
+limit. Decks run LAORIS_MODEL_JOBS at a time (default 1; more on a machine with cores to spare).
 """
 import math
 import os
@@ -460,10 +462,11 @@ Ecm   hcm 0 xip.vcm 0 1                 ; bench copy of vcm for holds and drives
 # sources at their values from the start (as in the calibrated command's decks); 1 pS from every
 # node (rshunt) keeps the MOhm-GOhm nodes from false DC points.
 OPTRAN = "optran 1 1 1 1u 2m 0\n"
-NODESET = """.option method=gear reltol=1e-4 noopiter rshunt=1e12
+RSHUNT = 1e12
+NODESET = """.option method=gear reltol=1e-4 noopiter rshunt=%.6g
 .nodeset v(xip.vcm)={vdd/2} v(xip.vrefp)={13*vdd/24} v(xip.vrefn)={11*vdd/24} v(xip.vip)={49*vdd/96} v(xip.vin)={47*vdd/96}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xip.xfilt.xp)={vdd/2} v(xip.xfilt.xn)={vdd/2}
-"""
+""" % RSHUNT
 
 
 def code_sources(code, vdd):
@@ -483,13 +486,19 @@ def fp_lines(fp):
 
 def lc_branch(tag, node, f, l_or_c, amp):
     """A series L-C branch from node, a short at f only, to a source of AC amplitude amp (or to
-    ground). l_or_c: ('L', value) fixes L, ('C', value) fixes C."""
+    ground). l_or_c: ('L', value) fixes L, ('C', value) fixes C.
+
+    rshunt also hangs 1/RSHUNT on the branch's inner node m, which swings I X at resonance (1e6 V
+    at a hold): that would put X^2 / RSHUNT in series with the branch (6e4 Ohm for deck e's 63 kHz
+    branch, 4e8 Ohm for deck a's 79 kHz one) and leave the node unheld. R<tag> = -RSHUNT cancels it
+    exactly (the real part of m's diagonal sums to 0)."""
     w2 = (2 * math.pi * f) ** 2
     if l_or_c[0] == "L":
         lv, cv = l_or_c[1], 1 / (w2 * l_or_c[1])
     else:
         cv, lv = l_or_c[1], 1 / (w2 * l_or_c[1])
     s = "L%s %s m%s %.17g\n" % (tag, node, tag, lv)
+    s += "R%s m%s 0 %.6g\n" % (tag, tag, -RSHUNT)
     if amp == 0:
         s += "C%s m%s 0 %.17g\n" % (tag, tag, cv)
     else:
@@ -625,12 +634,16 @@ wrdata b.txt vnb vq vref ia
 def deck_e(code, vdd, fp):
     cap = ("C", C_SER_E)
     body = HEAD + code_sources(code, vdd) + """Vcal  cal_en 0 {vdd}
-* int_rst and chop: DC levels, or the window in transient (rmode, cmode = 1)
+* int_rst and chop: DC levels, or the window in transient (rmode, cmode = 1). The edges are PWL
+* voltage sources, not pwl(time) in the B sources: those set no breakpoints, and the 2 us steps of
+* the window ran into the 20 ns edges until the step collapsed (time step too small).
 Vrmode rmode 0 0
 Vcmode cmode 0 0
 Vchopdc chopdc 0 0
-Birst int_rst 0 V = {vdd}*v(rmode)*pwl(time, 0,1, 20u,1, 20.02u,0)
-Bchop chop 0 V = v(chopdc) + {vdd}*v(cmode)*pwl(time, 0,0, 270u,0, 270.02u,1)
+Vtr   tr 0 dc 1 pwl(0 1 20u 1 20.02u 0)     ; int_rst falls at 20 us
+Vtc   tc 0 dc 0 pwl(0 0 270u 0 270.02u 1)   ; chop rises 32 periods later
+Birst int_rst 0 V = {vdd}*v(rmode)*v(tr)
+Bchop chop 0 V = v(chopdc) + {vdd}*v(cmode)*v(tc)
 Vcms  cms 0 {vdd/2}
 Rsp   cms inp 10k
 Rsn   cms inn 10k
@@ -660,9 +673,10 @@ Rtie  xip.vip xip.vin 1e15
     body += diff_network("p", "xip.a", "xip.b", [(F_CT, cap, 1), (F_CS, cap, 0), (F_CP, cap, 1)])
     body += diff_network("s", "xip.xrep.outp", "xip.xrep.outn", [(F_CS, cap, 1), (F_CP, cap, 0)])
     body += NODESET
-    cut = "* the capacitance branches out of the way of the DC searches and transients\n"
-    cut += "".join("alter c%s%d%s = 1e-30\n" % (n, k, sd) for n, nb in (("p", 3), ("s", 2))
-                   for k in range(nb) for sd in "pn")
+    cut = "* the capacitance branches out of the way of the DC searches and transients (their inner\n"
+    cut += "* nodes keep rshunt's 1 pS: no node is left with nothing but 1e-30 F and an inductor)\n"
+    cut += "".join("alter c%s%d%s = 1e-30\nalter r%s%d%s = 1e30\n" % (n, k, sd, n, k, sd)
+                   for n, nb in (("p", 3), ("s", 2)) for k in range(nb) for sd in "pn")
     body += ".control\nset num_threads=1\n" + OPTRAN + """set wr_singlescale
 set wr_vecnames
 %(fp)s

@@ -330,3 +330,66 @@ width alone (w=80u l=1.5u: 30 pA; w=20u l=6u: 17 pA; w=20u l=3u: 11.5 pA differe
 window's start), so it cannot be cut without giving up the offset that the area buys. Without it
 the search would end at code 20 (148.1 Hz). The 3 % budget at ff_hot is missed by 0.5 % and
 stands as a budget line in signoff/pending.
+
+## 2026-12-24 calibration: the replica-to-filter mapping sits about 2.9 % low (open)
+Seen: the crossings run (docs/crossings.md) puts the calibrated cutoff mostly 2-4 % below 150 Hz
+against the 3 % budget; the specification's +-5 % row holds at every point run. Plain ngspice
+decks (schematic gm_cell; one replica window with ideal int_rst and chop; the filter's .ac at
+cal_en = 0) give the continuous code c* at which one window ends exactly at Vref, and the filter's
+cutoff at c* - 0.5 (the half unit): 145.7 Hz at tt 1.2 V 27 C, 145.7 at tt 1.08 V 70 C bcs, 145.75
+at tt 1.32 V 0 C wcs. So the mapping from the replica's G to the filter's cutoff is 2.8-2.9 % low
+and nearly constant; the spread around it is the code step (+-1.1 %) and the comparator's
+decision. Two terms are measured, at tt:
+- the filter's own Q is 0.701 at code 20 (phase -90 deg at f0 = 146.3 Hz, .ac): the -3 dB point
+  sits 0.8 % below f0;
+- one window at code 21 ends at 100.85 mV, 1.05 % above what the replica cell's DC G (20.06 nS,
+  plates held at vcm, chop = 0) and the plates' .ac capacitance with the cell active (2.513 pF)
+  give for 500 us (99.8 mV). With the comparator taken off the plates the same comparison gives
+  0.7 % (2.475 pF, 19.99 nS, 101.67 mV against 100.97), so 0.35 % of it is the comparator's
+  (its plate current and its input capacitance over the ramp) and 0.7 % the replica's own.
+The window deck is not the calibration itself: at tt it rejects code 21 by 0.8 mV, while the
+SAR-driven calibration keeps 21, so each c* above carries about one code (+-1 %). The model bench's
+decks, run one at a time at tt on the extracted gm_cell (development runs: deck a at codes 21 and
+32, deck e at code 22), give G1..G4 = 20.33, 20.33, 40.66, 40.83 nS at code 21, C1 30.76 and C2
+30.89 pF, the replica's G 20.56 nS at code 22, C_R 2.541 pF with 19.7 fF on the cell side, and a
+residual of 0.30 % of Vref; the full biquad on those G and C lands within 0.14 % of the .ac
+cutoff, and the SAR's target on them falls near code 21.7, where the filter gives about 149.5 Hz:
+the DC and .ac terms leave only about -0.3 % at tt. So most of the 2-4 % at the crossings sits in
+the window's transient (the ramp gaining more than DC G T / C, above) and in the decision, which
+the model bench's deck e measures (offset, lag, residual) but no run has yet compared point by
+point. Not fixed: trimming C_R would centre the figure but null separate terms against each
+other. Next: the model bench at the crossings' points, then fix each term where it arises. The
+budget line stands in signoff/pending.
+
+## 2026-12-24 model bench: deck e's window transient stopped (time step too small)
+Seen: deck e at tt, extracted gm_cell: time step too small at 19.94 us, just before int_rst falls
+at 20 us (development run).
+Cause: int_rst and chop were pwl(time) inside B sources, which give ngspice no breakpoints; the
+2 us steps ran into the 20 ns edges. With only int_rst as a PWL source, the run passed 20 us and
+stopped at 269 us, before the chop edge.
+Fix: both edges on PWL voltage sources, multiplied in the B sources: the window runs in 27 s, all
+of deck e in 157 s at code 22 (development runs).
+
+## 2026-12-24 model bench: rshunt undid the L-C holds and capacitance drives
+Seen: deck e at tt: "e2: held side not at 0 V (0.355, 0.314)". In deck a the X/OUT holds were off
+by 0.996 V, and the C1/C2 drives read 0.003 V instead of 1 V (development runs).
+Cause: `.option rshunt=1e12` also puts 1 pS on each L-C branch's inner node, which swings I X at
+resonance (about 1 MV at a hold): a series resistance of X^2 / rshunt, 6e4 Ohm for deck e's 63 kHz
+branch and 4e8 Ohm for deck a's 79 kHz one.
+Fix: a -rshunt resistor on each inner node (the real part of the node's diagonal sums to 0),
+switched off with the branches before deck e's DC searches and transients. Deck e's capacitances
+read, and deck a reads at codes 21 and 32 (development runs).
+
+## 2026-12-24 model bench: decks a1 and a2 cannot finish (open)
+Seen: at tt on the extracted gm_cell, each code's operating point falls through gmin and source
+stepping to the 2 ms transient operating point: 265 s for that alone at code 21, 4 min 42 s for
+code 0 in deck a. 32 codes a deck would take about 2.5 h, against its 1200 s.
+Tried (development runs, one operating point each): (1) a 0.5 ms transient operating point: 76 s
+a point, still too slow for 64 codes; (2) a 10 us step: slower than 1 us; (3) nodesets on the bias
+nodes, then on all 634 printed nodes: gmin stepping still failed; (4) no initial iteration
+(`optran 0 1 1 ...`): dynamic gmin stepping converged in 18 s at code 21 but failed at codes 0
+and 63. ngspice's .ac recomputes the operating point from a cold start, so one code's point cannot
+seed the next.
+Status: open. Direction, not tried: nbias for every code from one DC sweep of gradual bit
+changes, each step starting from the last, and the .ac only at the model's code, its neighbours
+and code 32 (C1, C2): about four cold operating points instead of 64.

@@ -8,10 +8,14 @@ a1, a2, b and e described in its header), runs the model and prints `model.fc_hz
 `model.match_pct`.
 
 State: the bench is declared in benches/model.toml (`make model-bench`), not in the sign-off
-configuration. At tt on the extracted gm_cell its decks a1, a2 and b run; deck e stops with "time
-step too small" in its transient (development run), so no figure comes out yet and the rows
-mismatch_cutoff and model_agreement stand in signoff/pending. The signal path, large-signal G,
-noise and the long records are not in the model yet.
+configuration. At tt on the extracted gm_cell (development runs, one core a deck): deck b runs in
+170 s and deck e in 157 s, every part of e read. Decks a1 and a2 do not finish: each code's
+operating point falls through gmin and source stepping to the 2 ms transient op (code 0 took 4 min
+42 s in deck a; the transient op alone 265 s at code 21), so 32 codes a deck would take about 2.5 h,
+past the deck's 1200 s and the bench's 20 minutes. Deck a alone at code 21 and at code 32 reads
+(holds, passband, cutoff; C1 and C2 at 32), about 300 s each. No figure comes out yet, and the rows
+mismatch_cutoff and model_agreement stand in signoff/pending. The signal path, large-signal G, noise
+and the long records are not in the model yet.
 
 ## Rules the model must follow
 
