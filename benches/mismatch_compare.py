@@ -34,32 +34,54 @@ def run_bench(bench, n, reuse):
     folder = os.path.join(ROOT, "build", "signoff", "laoris.sim." + bench, "spec", bench)
     if reuse:
         return folder, None
+    # signoff runs the samples side by side, one core each: the model bench one deck at a time
+    env = dict(os.environ, LAORIS_MODEL_JOBS="1")
     r = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", str(n)],
-                       cwd=ROOT, capture_output=True, text=True)
+                       cwd=ROOT, capture_output=True, text=True, env=env)
     sys.stdout.write(r.stdout[-2000:])
     return folder, r.returncode
 
 
-def read_samples(folder, n, names):
+def one_figure(text, name):
+    """The value of `name = value` if the text holds exactly one such line, else None."""
+    m = re.findall(r"^%s = (\S+)\s*$" % re.escape(name), text, re.M)
+    if len(m) != 1:
+        return None
+    try:
+        return float(m[0])
+    except ValueError:
+        return None
+
+
+def read_samples(folder, n, names, deck_logs=None):
+    """Each sample's figures from its command.log. deck_logs maps a figure to the deck log that
+    holds it (the calibrated command's ac.log for fc_hz): where the command stopped after that deck
+    had printed it (a later deck past its time limit), the figure is read from the deck's own log
+    and the sample is flagged with the command's last line."""
     out = {}
     for k in range(1, n + 1):
-        log = os.path.join(folder, "tt_sample_%d" % k, "command.log")
+        d = os.path.join(folder, "tt_sample_%d" % k)
         try:
-            text = open(log).read()
+            text = open(os.path.join(d, "command.log")).read()
         except OSError:
             out[k] = None
             continue
         figs = {}
         for name in names:
-            m = re.findall(r"^%s = (\S+)\s*$" % re.escape(name), text, re.M)
-            if len(m) != 1:
+            v = one_figure(text, name)
+            if v is None and deck_logs and name in deck_logs:
+                try:
+                    v = one_figure(open(os.path.join(d, deck_logs[name])).read(), name)
+                except OSError:
+                    v = None
+                if v is not None:
+                    last = [l for l in text.splitlines() if l.strip()][-1:]
+                    figs["note"] = "%s from %s; the command stopped: %s" % (
+                        name, deck_logs[name], last[0].strip() if last else "no message")
+            if v is None:
                 figs = None
                 break
-            try:
-                figs[name] = float(m[0])
-            except ValueError:
-                figs = None
-                break
+            figs[name] = v
         out[k] = figs
     return out
 
@@ -73,7 +95,7 @@ def main():
     a = ap.parse_args()
     n = a.samples
     tdir, _ = run_bench("calibrated", n, a.reuse)
-    tr = read_samples(tdir, n, ["code", "fc_hz"])
+    tr = read_samples(tdir, n, ["code", "fc_hz"], {"fc_hz": "ac.log"})
     mdir, _ = run_bench("model", n, a.reuse)
     mo = read_samples(mdir, n, ["code", "fc_hz", "match_pct"])
     rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -123,6 +145,10 @@ def main():
                                                  min(v), max(v), 100 * (min(v) / 150 - 1),
                                                  100 * (max(v) / 150 - 1),
                                                  sum(138 <= x <= 162 for x in v), len(v)))
+    notes = ["- sample %d, transistor: %s." % (k, tr[k]["note"]) for k in range(1, n + 1)
+             if tr.get(k) and "note" in tr[k]]
+    if notes:
+        lines += ["", "Figures read from a deck's own log:"] + notes
     lines += ["", summary("Transistor", tf), "", summary("Model", mf), "",
               "Samples unread: %d of the transistor runs, %d of the model runs." % (bad_t, bad_m),
               ""]

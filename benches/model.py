@@ -9,28 +9,27 @@ follow instance order); the bench elements come after it. Each deck prints the d
 few devices (fp_* lines) and the run fails unless they agree across decks.
 
 Transistor measurements (ngspice, one session a deck):
-  a1, a2  filter, cal_en = 0 (half unit on), codes 0-31 and 32-63, by `alter` of the code
-          sources: one .ac a code (0.1 Hz-1 kHz, 100 points a decade). X and OUT carry bench
-          networks of series L-C branches, each a short at one frequency only: at 0.1, 0.126 and
-          0.158 Hz they hold X and OUT at (0, 0), (1, 0) and (0, 1) V differential while the input
-          is driven with 1 V, so the currents into the networks give G1, G2, G3, G4 and X's own
-          conductance gX (OUT's is part of G4); from 1 Hz up they are open and the same sweep is the
-          filter's response: fc_transistor, 3.0103 dB below the 1 Hz gain. At code 32 the sweep
-          runs on to 100 kHz, where two more branches force X (79.4 kHz) and OUT (100 kHz): C1 and
-          C2 as differential totals with all their non-MIM loads. The DC point of each code also
-          gives V(nbias) (vgs of a dac6 device on nbias and vss).
   b       replica, cal_en = 1, code 0, plates held at vcm by ammeters: a DC sweep of a bench
           current into nbias (0 to 70 LSB) with chop = 0, then chop = 1, then the ladder taps
           forced to +-2.5 mV. Chop swaps the cell's input and its outputs, so the plates' current
           with chop = 0 is I(+Vq) and with chop = 1 is -I(-Vq): their mean over 2 Vq is the chopped
           mean G of the window (offset cancelled), G_R(V(nbias)); the forced pair gives G at zero
           input. A code changes the cells only through V(nbias) (pbias is made from it), so
-          G_R(code) = G_R(V1(code)), with V1 the nbias of that code at cal_en = 1: the injection
-          I_inj(V0(code)) of deck a's V0 less the half unit I_inj(V0(0)). (A code step is a
-          Newton failure in this circuit, 2 s of gmin stepping a code: a DC sweep of the code
-          itself cost 4.5 min for one table.)
+          G_R(code) = G_R(V1(code)), with V1 the nbias of that code at cal_en = 1 (deck s).
+  s       after b, cal_en = 1, the bench of b at chop = 0, nbias held by a source at three
+          voltages (code 0's own nbias, where b's injection reaches 68 nominal LSB, and their
+          midpoint): at each a DC sweep of the code lines, 0 to 63 one code a step, gives the
+          current the circuit drives into nbias, i(c, V) = I_dac(c, V) - I_load(V). Free, nbias
+          carries none: V1(c) solves dI(c, V) = I_inj(V), with dI(c, V) = i(c, V) - i(0, V) the
+          code's added DAC current (weak in V, quadratic through the three holds) and I_inj(V)
+          = -i(0, V) deck b's injection (checked against s at the holds). Held, nbias and all it
+          biases stay put while the code lines change, and each step converges from the last;
+          with nbias free a code step is a Newton failure (a sweep of the free circuit with the
+          bits ramped over 5 steps a code still fell to 10-13 s of gmin stepping at about every
+          code, some 14 min for the table at that rate; at cal_en = 0 to the 2 ms transient op).
   e       at the code estimated from b, cal_en = 1: (1) G_R measured directly with the real code
-          lines (chop swept 0 to vdd, plates held): checks the map of b; (2) .ac 10-100 kHz with
+          lines (chop swept 0 to vdd, plates held): checks b's G_R(V1), and its cold operating
+          point checks deck s's V1 there; (2) .ac 10-100 kHz with
           L-C branches on the plates and the replica cell's outputs: C_tot (plates driven, cell
           side free), Cs (cell side driven, plates held) and Cp = C_tot - Cs, at v(a,b) near
           Vref/2; C_R_eff = (Cp + Cs)^2 / Cp (model rule 2: the cell side's charge reverses at the
@@ -40,18 +39,37 @@ Transistor measurements (ngspice, one session a deck):
           v(a,b) - Vref crosses the offset; (5) residual: vip and vin tied, one 64-period window
           in transient (int_rst falls at 20 us, chop rises 32 periods later), v(a,b) at the
           capture edge over Vref.
-Then the model (model/laoris_model.sv, Icarus, with rtl/laoris_cal.sv unmodified and a 128 kHz
-clock) takes the parameters that model.py writes to SIGNOFF_DIR/laoris_model_params.svh, runs the
+  a<c>    filter, cal_en = 0 (half unit on), one deck a code, only at the codes the model needs:
+          the model's final code and its neighbours, and code 32. One .ac (0.1 Hz-1 kHz, 100
+          points a decade) after the code's cold operating point (ngspice's .ac solves it anew;
+          gmin and source stepping fail here and the 2 ms transient op finds it). X and OUT carry
+          bench networks of series L-C branches, each a short at one frequency only: at 0.1, 0.126
+          and 0.158 Hz they hold X and OUT at (0, 0), (1, 0) and (0, 1) V differential while the
+          input is driven with 1 V, so the currents into the networks give G1, G2, G3, G4 and X's
+          own conductance gX (OUT's is part of G4); from 1 Hz up they are open and the same sweep
+          is the filter's response: fc_transistor, 3.0103 dB below the 1 Hz gain. At code 32 the
+          sweep runs on to 100 kHz, where two more branches force X (79.4 kHz) and OUT (100 kHz):
+          C1 and C2 as differential totals with all their non-MIM loads. Only that deck carries
+          those two branches: lossless at 79 and 100 kHz, they ring through the transient op
+          (code 21 with them 297 s, without 109 s). The operating point also gives V0 = V(nbias)
+          (vgs of a dac6 device on nbias and vss): the half unit is I_inj(V0) - I_inj(V1) on b's
+          sweep.
+Order: b and a32 start; e and s follow b. With b, e and s read, the model runs once for its code
+(its parameters then hold no filter G); decks a at that code and its neighbours follow; then the
+model runs again with their G and must end at the same code. So model_tables.csv holds V1, G_R
+at every code but V0 and the filter's G and cutoffs only at the codes deck a measured.
+The model (model/laoris_model.sv, Icarus, with rtl/laoris_cal.sv unmodified and a 128 kHz clock)
+takes the parameters that model.py writes to SIGNOFF_DIR/laoris_model_params.svh, runs the
 calibration and prints its code and the biquad's cutoff at that code.
 
 Figures: fc_hz, code, match_pct = 100 (fc_hz / fc_transistor_hz - 1) at the model's code, and the
 parameters at that code. Any failed simulation, unread or implausible figure, or a deck that drew
 other devices ends the run with a non-zero exit: a figure is never guessed.
-Cost (one core, schematic, before the transient operating point): about 2.6 s of ngspice a code for
-decks a1, a2 (one gmin-stepped DC point each), 15 s for b, 40 s for e. At tt on the extracted
-gm_cell (development runs): b 170 s, e 157 s; in a1, a2 each code's point falls through gmin and
-source stepping to the 2 ms transient op (4 min 42 s for code 0), so those decks run past their
-limit. Decks run LAORIS_MODEL_JOBS at a time (default 1; more on a machine with cores to spare).
+Cost at tt on the extracted gm_cell, one core a deck (`signoff sim benches/model.toml model
+--corner tt`, two decks at a time): b 152 s, a32 285 s, s 212 s, e 140 s, a20, a21, a22 105, 116
+and 99 s; 1119 s of ngspice, 651 s from the first deck to the figures, 10 min 54 s for the whole
+signoff command. Decks run LAORIS_MODEL_JOBS at a time (default 2; one alone would need about
+19 min of ngspice, past the bench's 20 minutes with extraction).
 """
 import math
 import os
@@ -70,7 +88,9 @@ import laoris_meas as lm  # noqa: E402
 MeasureError = lm.MeasureError
 
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
-TIMEOUT_S = {"a1": 1200, "a2": 1200, "b": 600, "e": 900, "model": 300}
+TIMEOUT_S = {"s": 600, "a": 900, "b": 600, "e": 900, "model": 300}   # s, each a<c>, b, e, Icarus
+V1_TOL = 1e-4             # V: nbias of a code from deck s against deck e's cold operating point
+S_TOL = 5e-11             # A: deck s's current at code 0 against deck b's injection at the holds
 T_CLK = 1.0 / 128e3            # the SAR's clock
 T_WIN = 64 * T_CLK             # the replica's window, 500 us
 LSB_NOM = 100e-9 / 32          # Iref / 32: the nominal DAC unit, for the injection grid only
@@ -98,7 +118,7 @@ C_SER_E = 1e-14            # F: removed (altered to 1e-30 F) after the .ac
 
 
 # -------------------------------------------------------------------------------------------
-# measurement code (tests/test_model.py)
+# measurement code
 # -------------------------------------------------------------------------------------------
 def read_table(path_or_text, names):
     """Columns of a `wrdata` file (set wr_singlescale, wr_vecnames) as float arrays by name.
@@ -304,24 +324,12 @@ def interp3(x, y, x0):
     return float(v)
 
 
-def map_codes(v_sweep, i_sweep, v0_codes):
-    """nbias of each code at cal_en = 1, from its nbias at cal_en = 0 (V0, with the half unit).
-
-    (v_sweep, i_sweep) is nbias against the injected current at code 0, cal_en = 1. The half
-    unit is the injection that reproduces code 0's V0: I_h = I_inj(V0(0)); code c at cal_en = 1
-    carries I_inj(V0(c)) - I_h. Returns (V1 per code, I_h, I1 per code).
-    """
+def injected(v_sweep, i_sweep, v):
+    """The bench current into nbias (deck b, code 0, cal_en = 1) that puts nbias at v."""
     v_sweep = np.asarray(v_sweep, dtype=float)
-    i_sweep = np.asarray(i_sweep, dtype=float)
     if np.any(np.diff(v_sweep) <= 0):
         raise MeasureError("nbias does not rise with the injected current")
-    i0 = [interp3(v_sweep, i_sweep, v) for v in v0_codes]
-    i_h = i0[0]
-    if not i_h > 0:
-        raise MeasureError("half unit %.4g A: cal_en = 0 gives no more current than cal_en = 1" % i_h)
-    i1 = [i - i_h for i in i0]
-    v1 = [interp3(i_sweep, v_sweep, i) for i in i1]
-    return v1, i_h, i1
+    return interp3(v_sweep, i_sweep, v)
 
 
 def biquad_fc(g1, g2, g3, g4, gx, c1, c2):
@@ -473,10 +481,6 @@ def code_sources(code, vdd):
     return "".join("Vb%d   b%d 0 %.6g\n" % (k, k, vdd * ((code >> k) & 1)) for k in range(5, -1, -1))
 
 
-def alter_code(code, vdd):
-    return "".join("alter vb%d dc = %.6g\n" % (k, vdd * ((code >> k) & 1)) for k in range(5, -1, -1))
-
-
 def fp_lines(fp):
     s = ""
     for k, dev in sorted(fp.items()):
@@ -516,10 +520,11 @@ def diff_network(name, p, n, branches):
     return s
 
 
-def deck_a(codes, vdd, fp, vnb):
+def deck_a(code, vdd, fp, vnb, caps):
+    """One code: its cold operating point and one .ac (holds, the cutoff; C1 and C2 if caps)."""
     hold = ("L", L_HOLD)
     cap = ("C", C_SER_A)
-    body = HEAD + code_sources(codes[0], vdd) + """Vcal  cal_en 0 0                        ; after done: half unit on, replica off
+    body = HEAD + code_sources(code, vdd) + """Vcal  cal_en 0 0                        ; after done: half unit on, replica off
 Virst int_rst 0 0
 Vchop chop 0 0
 Vcms  cms 0 {vdd/2}                     ; the preamplifier: CM vdd/2, 10 kOhm a side
@@ -533,22 +538,23 @@ Cln   outn 0 0.5p
 Rpa   xip.a hcm 1g                      ; the idle replica's plates: a DC point, nothing else
 Rpb   xip.b hcm 1g
 """
-    body += "* X and OUT: holds at F_HOLD (0,0), (1,0), (0,1) V; C1 and C2 at F_CX, F_CO\n"
-    body += diff_network("x", "xip.xfilt.xp", "xip.xfilt.xn",
-                         [(F_HOLD[0], hold, 0), (F_HOLD[1], hold, 1), (F_HOLD[2], hold, 0),
-                          (F_CX, cap, 1), (F_CO, cap, 0)])
-    body += diff_network("o", "outp", "outn",
-                         [(F_HOLD[0], hold, 0), (F_HOLD[1], hold, 0), (F_HOLD[2], hold, 1),
-                          (F_CX, cap, 0), (F_CO, cap, 1)])
+    xb = [(F_HOLD[0], hold, 0), (F_HOLD[1], hold, 1), (F_HOLD[2], hold, 0)]
+    ob = [(F_HOLD[0], hold, 0), (F_HOLD[1], hold, 0), (F_HOLD[2], hold, 1)]
+    if caps:
+        body += "* X and OUT: holds at F_HOLD (0,0), (1,0), (0,1) V; C1 and C2 at F_CX, F_CO\n"
+        xb += [(F_CX, cap, 1), (F_CO, cap, 0)]
+        ob += [(F_CX, cap, 0), (F_CO, cap, 1)]
+    else:
+        body += "* X and OUT: holds at F_HOLD (0,0), (1,0), (0,1) V\n"
+    body += diff_network("x", "xip.xfilt.xp", "xip.xfilt.xn", xb)
+    body += diff_network("o", "outp", "outn", ob)
     body += NODESET
     ctl = ".control\nset num_threads=1\n" + OPTRAN + "set wr_singlescale\nset wr_vecnames\n"
     ctl += "save v(d) v(outp) v(outn) v(inp) v(inn) v(xip.xfilt.xp) v(xip.xfilt.xn) " \
            "i(vmxp) i(vmxn) i(vmop) i(vmon)\n"
     ctl += fp_lines(fp)
-    for c in codes:
-        ctl += alter_code(c, vdd)
-        ctl += "ac dec 100 0.1 %s\n" % ("100k" if c == CAP_CODE else "1k")
-        ctl += """let vnb_c%d = @%s[vgs]
+    ctl += "ac dec 100 0.1 %s\n" % ("100k" if caps else "1k")
+    ctl += """let vnb_c%d = @%s[vgs]
 print vnb_c%d
 let vo = v(outp) - v(outn)
 let vi = v(inp) - v(inn)
@@ -568,10 +574,62 @@ let ix_im = imag(ix)
 let io_re = real(io)
 let io_im = imag(io)
 wrdata a_c%d.txt vd_re vd_im vo_re vo_im vi_re vi_im vx_re vx_im ix_re ix_im io_re io_im
-destroy all
-""" % (c, vnb, c, c)
-    ctl += ".endc\n.end\n"
+.endc
+.end
+""" % (code, vnb, code, code)
     return body + ctl
+
+
+S_HOLDS = 3      # deck s: nbias held at 3 voltages across b's range
+
+
+def s_holds(b):
+    """Deck s's nbias holds: from code 0's own nbias (b's first point) to where b's injection
+    reaches 68 nominal LSB (63 codes and 8 % to spare), and their midpoint."""
+    lo = float(b["v"][0])
+    hi = interp3(b["i_inj"], b["v"], 68 * LSB_NOM)
+    return [lo + (hi - lo) * k / (S_HOLDS - 1) for k in range(S_HOLDS)]
+
+
+def deck_s(vdd, fp, holds):
+    """cal_en = 1, the bench of b at chop = 0, nbias held by a source at each of holds: a DC sweep
+    of the code (0..63, one code a step) gives the current the circuit drives into nbias there.
+    Held, nbias and everything it biases stay put while the code changes."""
+    def bit(k):
+        return "pwl(v(s)," + ",".join("%d,%d" % (c, (c >> k) & 1) for c in range(64)) + ")"
+    body = HEAD + "".join("Bb%d   b%d 0 V = {vdd}*%s\n" % (k, k, bit(k)) for k in range(5, -1, -1))
+    body += """Vs    s 0 0                             ; the sweep's position: the code
+Vnbf  xip.nbias 0 dc %.9g                ; nbias held
+Vcal  cal_en 0 {vdd}
+Virst int_rst 0 0
+Vchop chop 0 0
+Vcms  cms 0 {vdd/2}
+Rsp   cms inp 10k
+Rsn   cms inn 10k
+Clp   outp 0 0.5p
+Cln   outn 0 0.5p
+Vap   xip.a hcm 0                       ; the plates held at vcm (as deck b)
+Vbn   xip.b hcm 0
+""" % holds[0]
+    body += NODESET
+    body += ".control\nset num_threads=1\n" + OPTRAN + "set wr_singlescale\nset wr_vecnames\n"
+    body += fp_lines(fp)
+    for k, v in enumerate(holds):
+        body += """alter vnbf dc = %.9g
+save v(s) i(vnbf) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+dc vs 0 63 1
+let inb = i(vnbf)
+let vb5 = v(b5)
+let vb4 = v(b4)
+let vb3 = v(b3)
+let vb2 = v(b2)
+let vb1 = v(b1)
+let vb0 = v(b0)
+wrdata s%d.txt inb vb5 vb4 vb3 vb2 vb1 vb0
+destroy all
+""" % (v, k)
+    body += ".endc\n.end\n"
+    return body
 
 
 def injection_grid():
@@ -797,11 +855,11 @@ class Deck:
 
     def done(self):
         if self.proc.poll() is None:
-            if time.time() - self.t0 > TIMEOUT_S[self.tag]:
+            if time.time() - self.t0 > TIMEOUT_S[self.tag[0]]:
                 self.proc.kill()
                 self.proc.wait()
                 self.fh.close()
-                raise MeasureError("%s: ngspice ran past %d s" % (self.tag, TIMEOUT_S[self.tag]))
+                raise MeasureError("%s: ngspice ran past %d s" % (self.tag, TIMEOUT_S[self.tag[0]]))
             return False
         self.fh.close()
         self.seconds = time.time() - self.t0
@@ -814,7 +872,8 @@ class Deck:
 
 
 def run_decks(decks, jobs, on_done=None):
-    """Run decks, at most jobs at a time; on_done(deck) may return more decks to run."""
+    """Run decks, at most jobs at a time; on_done(deck) may return more decks to run, which start
+    before those already queued."""
     queue, running, finished = list(decks), [], {}
     try:
         while queue or running:
@@ -828,7 +887,7 @@ def run_decks(decks, jobs, on_done=None):
                     running.remove(dk)
                     finished[dk.tag] = dk
                     if on_done:
-                        queue += on_done(dk) or []
+                        queue[:0] = on_done(dk) or []     # ahead of what was queued before
     finally:
         for dk in running:
             if dk.proc and dk.proc.poll() is None:
@@ -856,28 +915,79 @@ A_COLS = ["frequency", "vd_re", "vd_im", "vo_re", "vo_im", "vi_re", "vi_im", "vx
           "ix_re", "ix_im", "io_re", "io_im"]
 
 
-def read_a(d, log, codes):
-    """Per code: G1..G4, gX (S), fc_transistor (Hz), V0 = V(nbias); C1, C2 at CAP_CODE."""
-    res = {}
-    caps = None
-    for c in codes:
-        t = read_table(os.path.join(d, "a_c%d.txt" % c), A_COLS)
-        f = t["frequency"]
-        z = {n: t[n + "_re"] + 1j * t[n + "_im"] for n in ("vd", "vo", "vi", "vx", "ix", "io")}
-        ks = [index_of(f, fh) for fh in F_HOLD]
-        g = solve_holds(z["vi"][ks], z["vx"][ks], z["vo"][ks], z["ix"][ks], z["io"][ks])
-        h = z["vo"] / z["vd"]
-        k1 = index_of(f, 1.0)
-        lm.check_passband(20 * math.log10(abs(h[k1])), math.degrees(np.angle(h[k1])))
-        upto = f <= 1000 * (1 + 1e-9)
-        g["fc"] = cutoff_hz(f[upto], np.abs(h[upto]), 1.0)
-        g["v0"] = echoed(log, "vnb_c%d" % c)
-        if c == CAP_CODE:
-            kx, ko = index_of(f, F_CX), index_of(f, F_CO)
-            caps = (cap_from_phasors(z["ix"][kx], z["vx"][kx], F_CX),
-                    cap_from_phasors(z["io"][ko], z["vo"][ko], F_CO))
-        res[c] = g
-    return res, caps
+def read_a(d, log, code, caps):
+    """One code: G1..G4, gX (S), fc_transistor (Hz), V0 = V(nbias); (C1, C2) if caps, else None."""
+    t = read_table(os.path.join(d, "a_c%d.txt" % code), A_COLS)
+    f = t["frequency"]
+    z = {n: t[n + "_re"] + 1j * t[n + "_im"] for n in ("vd", "vo", "vi", "vx", "ix", "io")}
+    ks = [index_of(f, fh) for fh in F_HOLD]
+    g = solve_holds(z["vi"][ks], z["vx"][ks], z["vo"][ks], z["ix"][ks], z["io"][ks])
+    h = z["vo"] / z["vd"]
+    k1 = index_of(f, 1.0)
+    lm.check_passband(20 * math.log10(abs(h[k1])), math.degrees(np.angle(h[k1])))
+    upto = f <= 1000 * (1 + 1e-9)
+    g["fc"] = cutoff_hz(f[upto], np.abs(h[upto]), 1.0)
+    g["v0"] = echoed(log, "vnb_c%d" % code)
+    c12 = None
+    if caps:
+        kx, ko = index_of(f, F_CX), index_of(f, F_CO)
+        c12 = (cap_from_phasors(z["ix"][kx], z["vx"][kx], F_CX),
+               cap_from_phasors(z["io"][ko], z["vo"][ko], F_CO))
+    return g, c12
+
+
+def read_s(d, vdd, holds):
+    """Deck s: per hold, the current into nbias at every code (the code lines exactly at 0 or
+    vdd and in order). i(c, V) = I_dac(c, V) - I_load(V): the DAC's output less what the diode,
+    the pbias branch and the gates take at V."""
+    bits = ["vb%d" % k for k in range(5, -1, -1)]
+    cur = []
+    for k in range(len(holds)):
+        t = read_table(os.path.join(d, "s%d.txt" % k), ["v-sweep", "inb"] + bits)
+        if len(t["inb"]) != 64:
+            raise MeasureError("s%d: %d sweep points, 64 expected" % (k, len(t["inb"])))
+        for c in range(64):
+            lines = [float(t[b][c]) for b in bits]
+            if abs(t["v-sweep"][c] - c) > 1e-9 or any(min(abs(v), abs(v - vdd)) > 1e-9 for v in lines) \
+                    or lm.code_from_lines(lines, vdd) != c:
+                raise MeasureError("s%d: point %d is not code %d: %s" % (k, c, c, lines))
+        cur.append(np.array(t["inb"], dtype=float))
+    return cur
+
+
+def nbias_codes(b, holds, cur, tol=S_TOL):
+    """V1 = V(nbias) of every code at cal_en = 1, nbias free.
+
+    Free, the node's current is zero: i(c, V1) = 0. With i(c, V) = dI(c, V) + i(0, V), where
+    dI(c, V) = i(c, V) - i(0, V) = I_dac(c, V) - I_dac(0, V) is the code's added DAC current
+    (weak in V: the steered units' output conductance, quadratic through the holds) and
+    -i(0, V) = I_inj(V) is deck b's injection (dense in V), V1(c) solves dI(c, V) = I_inj(V).
+    Deck b and s meet where they overlap: -i(0, V) at each hold against b's I_inj (tol, A).
+    Returns (V1 per code, worst b-s difference in A)."""
+    b_i = [interp3(b["v"], b["i_inj"], v) for v in holds]
+    worst = max(abs(-cur[k][0] - b_i[k]) for k in range(len(holds)))
+    if worst > tol:
+        raise MeasureError("s: code 0's current at the holds %.3g A off deck b's injection" % worst)
+    v1 = []
+    for c in range(64):
+        di = [cur[k][c] - cur[k][0] for k in range(len(holds))]
+
+        def f(v):
+            return interp3(holds, di, v) - interp3(b["v"], b["i_inj"], v)
+        lo, hi = holds[0], holds[-1]
+        if c == 0:
+            v1.append(lo)
+            continue
+        if not (f(lo) > 0 > f(hi)):
+            raise MeasureError("s: code %d's nbias not between the holds %.4g and %.4g V" % (c, lo, hi))
+        for _ in range(60):
+            mid = (lo + hi) / 2
+            if f(mid) > 0:
+                lo = mid
+            else:
+                hi = mid
+        v1.append((lo + hi) / 2)
+    return v1, worst
 
 
 def read_b(d):
@@ -965,10 +1075,12 @@ def read_e(d, vdd):
 # the model
 # -------------------------------------------------------------------------------------------
 def write_params(path, p, a, g_r):
-    def table(name, vals, what):
+    """The model's parameters. g_r at every code; the filter's G only at the codes in a (deck a's
+    codes; none before deck a has run): has_g(c) says which, and the other codes read 0."""
+    def table(name, vals, what, fmt="%.10e"):
         s = "  // %s\n  function automatic real %s(input logic [5:0] c);\n    case (c)\n" % (what, name)
-        for c in range(64):
-            s += "      6'd%d: %s = %.10e;\n" % (c, name, vals[c])
+        for c in sorted(vals):
+            s += ("      6'd%d: %s = " + fmt + ";\n") % (c, name, vals[c])
         s += "      default: %s = 0.0;\n    endcase\n  endfunction\n" % name
         return s
     s = "// Laoris model parameters, written by benches/model.py from one ngspice draw of the\n"
@@ -982,19 +1094,25 @@ def write_params(path, p, a, g_r):
     s += "  localparam real VOS = %.10e;     // comparator offset, V\n" % p["offset"]
     s += "  localparam real LAG = %.10e;     // comparator lag on 0.2 mV/us, s\n" % p["lag"]
     s += "  localparam real RESID = %.10e;   // v(a,b) at capture with zero input, / VREF\n" % p["resid"]
-    s += table("g_r", g_r, "replica's chopped mean G at VQ, cal_en = 1, S")
-    s += table("g1", [a[c]["g1"] for c in range(64)], "G1, cal_en = 0 (half unit on), S")
-    s += table("g2", [a[c]["g2"] for c in range(64)], "G2, S")
-    s += table("g3", [a[c]["g3"] for c in range(64)], "G3 = G3a + G3b, S")
-    s += table("g4", [a[c]["g4"] for c in range(64)], "G4 = G4a + G4b with OUT's own conductance, S")
-    s += table("gx", [a[c]["gx"] for c in range(64)], "X's own conductance, S")
+    s += table("g_r", dict(enumerate(g_r)), "replica's chopped mean G at VQ, cal_en = 1, S")
+    s += "  // the codes at which the filter was measured (deck a)\n"
+    s += "  function automatic logic has_g(input logic [5:0] c);\n    case (c)\n"
+    s += "".join("      6'd%d: has_g = 1'b1;\n" % c for c in sorted(a))
+    s += "      default: has_g = 1'b0;\n    endcase\n  endfunction\n"
+    s += table("g1", {c: a[c]["g1"] for c in a}, "G1, cal_en = 0 (half unit on), S")
+    s += table("g2", {c: a[c]["g2"] for c in a}, "G2, S")
+    s += table("g3", {c: a[c]["g3"] for c in a}, "G3 = G3a + G3b, S")
+    s += table("g4", {c: a[c]["g4"] for c in a}, "G4 = G4a + G4b with OUT's own conductance, S")
+    s += table("gx", {c: a[c]["gx"] for c in a}, "X's own conductance, S")
     with open(path, "w") as f:
         f.write(s)
 
 
-def run_model(d):
+def run_model(d, tag, want_fc):
+    """Icarus on the parameters in d; tag names its log. want_fc: the filter's G at the final
+    code are in the parameters, and the model must print its cutoff."""
     vvp = os.path.join(d, "laoris_model.vvp")
-    log = os.path.join(d, "model_icarus.log")
+    log = os.path.join(d, "model_icarus_%s.log" % tag)
     cmd = ["iverilog", "-g2012", "-I", d, "-s", "laoris_model_run", "-o", vvp,
            os.path.join(ROOT, "model", "laoris_model.sv"), os.path.join(ROOT, "rtl", "laoris_cal.sv")]
     r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=TIMEOUT_S["model"])
@@ -1013,34 +1131,73 @@ def run_model(d):
     code = echoed(out, "code")
     if code != int(code) or not 0 <= code <= 63:
         raise MeasureError("model code %r" % code)
-    return int(code), echoed(out, "fc_hz"), out
+    fc = echoed(out, "fc_hz") if want_fc else None
+    return int(code), fc, out
 
 
 def main():
     d = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
-    jobs = int(os.environ.get("LAORIS_MODEL_JOBS", "1"))
+    jobs = int(os.environ.get("LAORIS_MODEL_JOBS", "2"))
     write_spiceinit(d)
     header, cells = header_text()
     fp, vnb = probe_devices(cells)
     what = "%s, seed %s" % (os.environ.get("SIGNOFF_CORNER", "?"), os.environ.get("SIGNOFF_SEED") or "none")
     t_start = time.time()
+    params = os.path.join(d, "laoris_model_params.svh")
 
-    decks = [Deck(d, "a1", assemble("Laoris model, deck a1: filter G and cutoff, codes 0-31",
-                                    header, cells, deck_a(list(range(32)), vdd, fp, vnb), vdd)),
-             Deck(d, "a2", assemble("Laoris model, deck a2: filter G and cutoff, codes 32-63",
-                                    header, cells, deck_a(list(range(32, 64)), vdd, fp, vnb), vdd)),
-             Deck(d, "b", assemble("Laoris model, deck b: replica G against nbias",
-                                   header, cells, deck_b(vdd, fp), vdd))]
-    state = {}
+    def deck_at(code, caps):
+        """Deck a at one code (tag a<code>)."""
+        return Deck(d, "a%d" % code, assemble("Laoris model, deck a: filter G and cutoff at code %d%s"
+                                              % (code, ", C1 and C2" if caps else ""), header, cells,
+                                              deck_a(code, vdd, fp, vnb, caps), vdd))
+
+    decks = [Deck(d, "b", assemble("Laoris model, deck b: replica G against nbias",
+                                   header, cells, deck_b(vdd, fp), vdd)),
+             deck_at(CAP_CODE, True)]
+    st = {}
+
+    def calibrate():
+        """Everything the calibration needs (b, e, s): the model's first run gives its code."""
+        b, e, v1 = st["b"], st["e"], st["v1"]
+        st["g_r"] = [interp3(b["v"], b["g_work"], v) for v in v1]
+        st["g_r0"] = [interp3(b["v"], b["g_zero"], v) for v in v1]
+        ce = st["c_est"]
+        st["map_err"] = 100 * (st["g_r"][ce] / e["g_direct"] - 1)
+        st["v1_err"] = v1[ce] - e["v1_direct"]
+        if abs(st["v1_err"]) > V1_TOL:
+            raise MeasureError("nbias at code %d: deck s's %.3f mV off deck e's operating point"
+                               % (ce, 1e3 * st["v1_err"]))
+        if abs(st["map_err"]) > 0.3:
+            raise MeasureError("replica G through nbias %.3f %% off the direct measurement at code %d"
+                               % (st["map_err"], ce))
+        st["p"] = dict(what=what, vq=b["vq"], vref=b["vref"], cp=e["cp"], cs=e["cs"],
+                       offset=e["offset"], lag=e["lag"], resid=e["v_cap"] / b["vref"],
+                       c1=0.0, c2=0.0)     # C1, C2 do not enter the calibration: not yet read
+        write_params(params, st["p"], {}, st["g_r"])
+        code, _, _ = run_model(d, "calibration", False)
+        st["code"] = code
+        st["a_codes"] = sorted(set([max(code - 1, 0), code, min(code + 1, 63)]) - {CAP_CODE})
+        first = [code] if code != CAP_CODE else []
+        return [deck_at(c, False) for c in first + [c for c in st["a_codes"] if c != code]]
 
     def after(dk):
         if dk.tag == "b":
-            state["b"] = read_b(d)
-            state["c_est"] = estimate_code(state["b"])
-            return [Deck(d, "e", assemble("Laoris model, deck e: replica, capacitances, comparator "
-                                          "and residual at code %d" % state["c_est"], header, cells,
-                                          deck_e(state["c_est"], vdd, fp), vdd))]
+            st["b"] = read_b(d)
+            st["c_est"] = estimate_code(st["b"])
+            st["holds"] = s_holds(st["b"])
+            # s first: it is the longer of the two, and a32 holds the other core meanwhile
+            return [Deck(d, "s", assemble("Laoris model, deck s: the current into nbias at every code, "
+                                          "nbias held", header, cells, deck_s(vdd, fp, st["holds"]), vdd)),
+                    Deck(d, "e", assemble("Laoris model, deck e: replica, capacitances, comparator "
+                                          "and residual at code %d" % st["c_est"], header, cells,
+                                          deck_e(st["c_est"], vdd, fp), vdd))]
+        if dk.tag == "e":
+            st["e"] = read_e(d, vdd)
+        if dk.tag == "s":
+            st["v1"], st["s_err"] = nbias_codes(st["b"], st["holds"], read_s(d, vdd, st["holds"]))
+        if dk.tag in ("e", "s") and "e" in st and "v1" in st:
+            return calibrate()
         return []
 
     done = run_decks(decks, jobs, after)
@@ -1050,37 +1207,35 @@ def main():
     fps = {t: {k: echoed(dk.out, k) for k in fp} for t, dk in done.items()}
     same_draw(fps)
 
-    a1, caps = read_a(d, done["a1"].out, range(32))
-    a2, caps2 = read_a(d, done["a2"].out, range(32, 64))
-    a = dict(a1)
-    a.update(a2)
-    c1, c2 = caps2
-    b = state["b"]
-    e = read_e(d, vdd)
+    # deck a at each of its codes; the half unit there: nbias at cal_en = 0 against cal_en = 1
+    a = {}
+    g32, (c1, c2) = read_a(d, done["a%d" % CAP_CODE].out, CAP_CODE, True)
+    a[CAP_CODE] = g32
+    for c in st["a_codes"]:
+        a[c], _ = read_a(d, done["a%d" % c].out, c, False)
+    b, e, v1 = st["b"], st["e"], st["v1"]
+    i_h = {c: injected(b["v"], b["i_inj"], a[c]["v0"]) - injected(b["v"], b["i_inj"], v1[c])
+           for c in a}
+    if not min(i_h.values()) > 0:
+        raise MeasureError("half unit %.4g A: cal_en = 0 gives no more current than cal_en = 1"
+                           % min(i_h.values()))
+    lsb = (injected(b["v"], b["i_inj"], v1[63]) - injected(b["v"], b["i_inj"], v1[0])) / 63
 
-    # replica G at every code through nbias (deck b), checked against deck e's direct G_R
-    v1, i_h, i1 = map_codes(b["v"], b["i_inj"], [a[c]["v0"] for c in range(64)])
-    g_r = [interp3(b["v"], b["g_work"], v) for v in v1]
-    g_r0 = [interp3(b["v"], b["g_zero"], v) for v in v1]
-    ce = state["c_est"]
-    map_err = 100 * (g_r[ce] / e["g_direct"] - 1)
-    v1_err = 1e3 * (v1[ce] - e["v1_direct"])
-    if abs(map_err) > 0.3:
-        raise MeasureError("replica G through nbias %.3f %% off the direct measurement at code %d"
-                           % (map_err, ce))
-    cr_eff = c_r_eff(e["cp"], e["cs"])
-    resid = e["v_cap"] / b["vref"]
-    p = dict(what=what, vq=b["vq"], vref=b["vref"], cp=e["cp"], cs=e["cs"], c1=c1, c2=c2,
-             offset=e["offset"], lag=e["lag"], resid=resid)
-    write_params(os.path.join(d, "laoris_model_params.svh"), p, a, g_r)
-    code, fc_model, mlog = run_model(d)
+    code = st["code"]
+    st["p"].update(c1=c1, c2=c2)
+    write_params(params, st["p"], a, st["g_r"])
+    code2, fc_model, mlog = run_model(d, "filter", True)
+    if code2 != code:
+        raise MeasureError("the model ended at code %d, then at %d with the same calibration" % (code, code2))
 
     # the model's biquad against this file's own arithmetic, and against the transistors
+    g_r, g_r0 = st["g_r"], st["g_r0"]
     g = a[code]
     fc_check = biquad_fc(g["g1"], g["g2"], g["g3"], g["g4"], g["gx"], c1, c2)
     if abs(fc_model / fc_check - 1) > 1e-4:
         raise MeasureError("model fc %.6g Hz, biquad here %.6g Hz" % (fc_model, fc_check))
     fc_tr = g["fc"]
+    cr_eff = c_r_eff(e["cp"], e["cs"])
     print("fc_hz = %.6g" % fc_model)
     print("code = %d" % code)
     print("match_pct = %.4g" % (100 * (fc_model / fc_tr - 1)))
@@ -1101,27 +1256,33 @@ def main():
     print("cmp_offset_mv = %.5g" % (1e3 * e["offset"]))
     print("cmp_hyst_mv = %.5g" % (1e3 * e["hyst"]))
     print("cmp_lag_us = %.5g" % (1e6 * e["lag"]))
-    print("residual_pct = %.5g" % (100 * resid))
-    print("residual_code = %d" % ce)
+    print("residual_pct = %.5g" % (100 * st["p"]["resid"]))
+    print("residual_code = %d" % st["c_est"])
     print("vref_mv = %.6g" % (1e3 * b["vref"]))
     print("vq_mv = %.6g" % (1e3 * b["vq"]))
-    print("half_unit_na = %.5g" % (1e9 * i_h))
-    print("lsb_na = %.5g" % (1e9 * (i1[63] - i1[0]) / 63))
-    print("replica_map_err_pct = %.4g" % map_err)
-    print("replica_map_nbias_err_mv = %.4g" % v1_err)
-    for c in sorted(set([max(code - 1, 0), min(code + 1, 63)])):
-        print("fc_transistor_c%d_hz = %.6g" % (c, a[c]["fc"]))
+    print("half_unit_na = %.5g" % (1e9 * i_h[code]))
+    print("lsb_na = %.5g" % (1e9 * lsb))
+    print("replica_map_err_pct = %.4g" % st["map_err"])
+    print("nbias_s_vs_e_uv = %.4g" % (1e6 * st["v1_err"]))
+    print("inj_s_vs_b_pa = %.4g" % (1e12 * st["s_err"]))
+    for c in sorted(a):
+        if c != code:
+            print("fc_transistor_c%d_hz = %.6g" % (c, a[c]["fc"]))
     print("ngspice_cpu_s = %.0f" % cpu)
     print("wall_s = %.0f" % (time.time() - t_start))
     with open(os.path.join(d, "model_tables.csv"), "w") as f:
-        f.write("code,g1_ns,g2_ns,g3_ns,g4_ns,gx_ns,gr_ns,gr_zero_ns,v0_mv,v1_mv,fc_transistor_hz,"
+        f.write("code,v1_mv,gr_ns,gr_zero_ns,v0_mv,g1_ns,g2_ns,g3_ns,g4_ns,gx_ns,fc_transistor_hz,"
                 "fc_model_hz\n")
         for c in range(64):
-            q = a[c]
-            f.write("%d,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.5f,%.5f,%.6g,%.6g\n" % (
-                c, 1e9 * q["g1"], 1e9 * q["g2"], 1e9 * q["g3"], 1e9 * q["g4"], 1e9 * q["gx"],
-                1e9 * g_r[c], 1e9 * g_r0[c], 1e3 * q["v0"], 1e3 * v1[c], q["fc"],
-                biquad_fc(q["g1"], q["g2"], q["g3"], q["g4"], q["gx"], c1, c2)))
+            f.write("%d,%.5f,%.6g,%.6g" % (c, 1e3 * v1[c], 1e9 * g_r[c], 1e9 * g_r0[c]))
+            if c in a:
+                q = a[c]
+                f.write(",%.5f,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g\n" % (
+                    1e3 * q["v0"], 1e9 * q["g1"], 1e9 * q["g2"], 1e9 * q["g3"], 1e9 * q["g4"],
+                    1e9 * q["gx"], q["fc"],
+                    biquad_fc(q["g1"], q["g2"], q["g3"], q["g4"], q["gx"], c1, c2)))
+            else:
+                f.write(",,,,,,,,\n")
     return 0
 
 

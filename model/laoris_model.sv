@@ -2,13 +2,16 @@
 //
 // Its parameters are one corner's or one mismatch sample's transistor measurements, written by
 // benches/model.py to laoris_model_params.svh (found with iverilog -I): the replica's chopped
-// mean G at every code (cal_en = 1), the filter's G1..G4 and X's own conductance at every code
-// (cal_en = 0, half unit on), the capacitances with their non-MIM loads, the replica input and
-// threshold, the comparator's offset and lag, and the residual of the window at zero input.
+// mean G at every code (cal_en = 1), the filter's G1..G4 and X's own conductance (cal_en = 0,
+// half unit on) at the codes where they were measured (has_g), the capacitances with their
+// non-MIM loads, the replica input and threshold, the comparator's offset and lag, and the
+// residual of the window at zero input.
 // Rules it follows: model/README.md.
 //
 // laoris_model_run runs it against rtl/laoris_cal.sv (the SAR as it is) with a 128 kHz clock and
-// prints each trial, the final code (code = N) and the filter's cutoff at that code (fc_hz = F).
+// prints each trial, the final code (code = N) and the filter's cutoff at that code (fc_hz = F),
+// or a note instead of the cutoff where the parameters hold no filter G at that code (the bench's
+// first run, which only asks for the code).
 //
 //   iverilog -g2012 -I DIR -s laoris_model_run -o m.vvp model/laoris_model.sv rtl/laoris_cal.sv
 
@@ -146,7 +149,8 @@ module laoris_model_run;
         wait (done);
         #(T_CLK);
         $display("code = %0d", code);
-        $display("fc_hz = %.9g", m.cutoff(code));
+        if (m.has_g(code)) $display("fc_hz = %.9g", m.cutoff(code));
+        else $display("note: no filter G at code %0d in the parameters: no cutoff", code);
         $display("cr_eff_pf = %.6g", m.CR_EFF * 1.0e12);
       end
       begin

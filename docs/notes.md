@@ -380,7 +380,7 @@ Fix: a -rshunt resistor on each inner node (the real part of the node's diagonal
 switched off with the branches before deck e's DC searches and transients. Deck e's capacitances
 read, and deck a reads at codes 21 and 32 (development runs).
 
-## 2026-12-24 model bench: decks a1 and a2 cannot finish (open)
+## 2026-12-24 model bench: decks a1 and a2 could not finish (fixed)
 Seen: at tt on the extracted gm_cell, each code's operating point falls through gmin and source
 stepping to the 2 ms transient operating point: 265 s for that alone at code 21, 4 min 42 s for
 code 0 in deck a. 32 codes a deck would take about 2.5 h, against its 1200 s.
@@ -390,6 +390,18 @@ nodes, then on all 634 printed nodes: gmin stepping still failed; (4) no initial
 (`optran 0 1 1 ...`): dynamic gmin stepping converged in 18 s at code 21 but failed at codes 0
 and 63. ngspice's .ac recomputes the operating point from a cold start, so one code's point cannot
 seed the next.
-Status: open. Direction, not tried: nbias for every code from one DC sweep of gradual bit
-changes, each step starting from the last, and the .ac only at the model's code, its neighbours
-and code 32 (C1, C2): about four cold operating points instead of 64.
+(5) a DC sweep of the code lines with nbias free, at cal_en = 0 and 1, in binary and Gray order,
+in 0.05-0.2 code steps, with itl2 = 200: Newton failed at almost every code (a bit's steering
+flips within a few mV, so its whole current lands on nbias in one step), 10-13 s of gmin stepping
+a code at cal_en = 1 and the 2 ms transient operating point at cal_en = 0; (6) nbias held by a
+source and the code stepped in single jumps: 45 s for all 64 codes.
+Fix: deck s holds nbias at three voltages from deck b and sweeps the code at each; each code's
+nbias is where the current into the free node would be zero (checked against deck b's injection,
+14 pA, and against deck e's own operating point at code 22, 4.5 uV). Deck a runs only at the
+model's code, its neighbours and code 32 (C1, C2), after the model has run once for its code; the
+model runs again with their G1..G4. Only the code-32 deck carries the lossless C1/C2 branches,
+which rang through the transient operating point (code 21: 297 s with them, 109 s without). A
+fractional sweep step lost one point of 316 to the sweep's floating-point drift: integer steps
+only. The whole bench at tt, extracted gm_cell: 10 min 54 s on two cores, model.fc_hz 148.52 Hz at
+code 21 (the transistor calibration's code), model.match_pct -0.142 % (two development runs,
+identical figures).

@@ -4,18 +4,20 @@
 and the biquad that the specification asks for ("A real-number SystemVerilog model ..."), driven by
 the RTL SAR (rtl/laoris_cal.sv) in Icarus. Its command bench `model` (benches/model.py) takes its
 parameters from ngspice sessions on the top netlist at one corner or mismatch sample (the decks
-a1, a2, b and e described in its header), runs the model and prints `model.fc_hz` and
+b, s, e and a described in its header), runs the model and prints `model.fc_hz` and
 `model.match_pct`.
 
 State: the bench is declared in benches/model.toml (`make model-bench`), not in the sign-off
-configuration. At tt on the extracted gm_cell (development runs, one core a deck): deck b runs in
-170 s and deck e in 157 s, every part of e read. Decks a1 and a2 do not finish: each code's
-operating point falls through gmin and source stepping to the 2 ms transient op (code 0 took 4 min
-42 s in deck a; the transient op alone 265 s at code 21), so 32 codes a deck would take about 2.5 h,
-past the deck's 1200 s and the bench's 20 minutes. Deck a alone at code 21 and at code 32 reads
-(holds, passband, cutoff; C1 and C2 at 32), about 300 s each. No figure comes out yet, and the rows
-mismatch_cutoff and model_agreement stand in signoff/pending. The signal path, large-signal G, noise
-and the long records are not in the model yet.
+configuration. At tt on the extracted gm_cell it runs in 10 min 54 s (two cores, one a deck):
+b and deck a at code 32 (C1, C2) start together; deck s (the current into nbias at every code,
+nbias held at three voltages) and e follow b; the model runs once for its code; deck a runs at
+that code and its neighbours; the model runs again with their G1..G4 and prints `model.fc_hz`
+and `model.match_pct`. Only those four codes get an .ac, each after its own cold operating point
+(the 2 ms transient op): a .ac at all 64 codes took about 2.5 h a deck. The rows mismatch_cutoff
+and model_agreement stand in signoff/pending until the bench is in the configuration. That run:
+the model ends at code 21 (as the transistor calibration), model.fc_hz = 148.52 Hz against the
+transistor .ac's 148.73 Hz there, model.match_pct = -0.142 %. The signal
+path, large-signal G, noise and the long records are not in the model yet.
 
 ## Rules the model must follow
 
