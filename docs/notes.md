@@ -405,3 +405,23 @@ fractional sweep step lost one point of 316 to the sweep's floating-point drift:
 only. The whole bench at tt, extracted gm_cell: 10 min 54 s on two cores, model.fc_hz 148.52 Hz at
 code 21 (the transistor calibration's code), model.match_pct -0.142 % (two development runs,
 identical figures).
+
+## 2026-12-24 benches: the calibrated command's noise deck ran past its limit in the mismatch run
+Seen: `signoff sim benches/model.toml calibrated --corner tt --samples 20` ran eight samples side
+by side; each calibrated command then runs its ac, ac32, thd and noise decks side by side, so 32
+ngspice sessions shared 8 cores and the noise deck of several samples ran past its 600 s
+("calibrated: noise: ngspice ran past 600 s"). The code and the ac deck's cutoff were already in
+each sample's folder.
+Cause: the command's time limits are wall-clock limits sized for the three corners in CI, not for
+eight samples at once.
+Fix: benches/mismatch_compare.py reads a sample's cutoff from its ac deck's own log when the
+command stopped at a later deck, and lists each such sample with the command's last line
+(docs/mismatch-transistor.md). The model bench runs its samples with one deck at a time.
+
+## 2026-12-25 model bench: first runs at ss_cold and ff_hot stopped (open)
+Seen (development runs, extracted gm_cell, one deck at a time, while the 20-sample calibrated run
+shared the cores): at ss_cold deck e stopped at its check "e2: held side not at 0 V (8.1e-14,
+0.000977)": one side of the replica's cell-side hold sat 0.98 mV off against the check's 1 uV; at
+ff_hot deck s ran past its 600 s.
+Cause: not examined yet (the hold's L-C branch at ss_cold; deck s's cost at ff_hot under load).
+Status: open; model_agreement is measured at tt only (signoff/pending).
