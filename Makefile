@@ -49,7 +49,7 @@ crossings: rtl
 	$(PYTHON) benches/crossings.py --jobs $$(nproc)
 
 model-bench: rtl layout
-	signoff sim benches/model.toml model --corner tt
+	signoff sim benches/model.toml model --corner tt --samples 0
 
 mismatch-transistor: rtl layout
 	$(PYTHON) benches/mismatch_compare.py --samples 20

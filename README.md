@@ -73,15 +73,26 @@ comparator, the ladder and the levels above are schematic, with estimated wire l
 | largest non-MIM share of a node; tracking spread | <= 5 %; <= 1 % (own) | 4.29; 0.51 | 4.16; 0.39 | 4.57; 0.67 | caps | extracted |
 
 The gm_cell configuration (signoff/gm_cell.toml) passes: DRC clean, LVS match, the cell's DC gain
-as drawn, and its planted layout fault caught. The cutoff at ff_hot (bold) misses its row: the
-search ends two codes low there; what is known is in docs/notes.md, and the row stands in
-signoff/pending. The noise stretch goal is missed at ff_hot (633 uVrms). signoff notes that the operating points of
-the startup, gm_code, cmp_lag and cmp_offset benches came from ngspice's transient fallback (gmin
-and source stepping failed), so a node there may float or be unsettled; not examined yet. Not built yet, and listed
-in signoff/pending too: the real-number model (its calibration part is drafted; the mismatch and
-model-agreement rows are not measured), the SAR's logic bench, reset test and OpenROAD flow, the
-crossings and mismatch-transistor records, two of the four planted faults, the datasheet. The
-last whole run ends SIGNOFF OPEN: nothing is signed off.
+as drawn, and its planted layout fault caught. The noise stretch goal is missed at ff_hot. signoff
+notes that the operating points of the startup, gm_code, cmp_lag and cmp_offset benches came from
+ngspice's transient fallback (gmin and source stepping failed), so a node there may float or be
+unsettled; not examined yet.
+
+Outside CI (each record names its run):
+- docs/crossings.md (`make crossings`, schematic, 42 points of process x supply x temperature x
+  passives and iref +-20 %): the cutoff, THD and noise rows are met at every point; the cutoff
+  spans -4.40 % to +0.80 % of 150 Hz (mean -2.1 %), and 11 points miss the design's 3 % budget
+  (signoff/pending, cutoff_budget).
+- docs/mismatch-transistor.md (`make mismatch-transistor`, extracted gm_cell, 20 fixed seeds at
+  tt): the whole circuit's calibrated cutoff against the model bench's, sample by sample, with each
+  mismatch contributor's sigma against its budget.
+- The model bench (benches/model.toml) finishes at tt: model.fc_hz 148.52 Hz at code 21,
+  model.match_pct -0.142 % (development run); it is not in CI (three corners and 20 samples are
+  hours of ngspice), so the rows mismatch_cutoff and model_agreement stand in signoff/pending.
+
+Not built yet, and listed in signoff/pending too: the model's signal path, noise and long records,
+the SAR's logic bench, reset test and OpenROAD flow, two of the four planted faults, the
+datasheet. The last whole run ends SIGNOFF OPEN: nothing is signed off.
 
 ![calibration then a 150 Hz tone](docs/calibration.png)
 
@@ -99,8 +110,9 @@ Two commands, from the project's root:
                   # fails on SIGNOFF FAIL
 
 Outside CI (long): `make crossings` (the calibrated command over process x supply x temperature x
-passives and iref +-20 %, into docs/crossings.md), `make model-bench` and `make
-mismatch-transistor` (the model bench, drafted and not yet finishing; see model/README.md).
+passives and iref +-20 %, into docs/crossings.md), `make model-bench` (the model bench
+at tt, about 11 minutes on two cores) and `make mismatch-transistor` (the calibrated command and the
+model bench on 20 seeds at tt, into docs/mismatch-transistor.md; about an hour each on 8 cores).
 
 The project needs, on the machine: ngspice 45 (with d_cosim and its Icarus bridge), Icarus
 Verilog, yosys with read_slang, Magic and Netgen, Python 3 with NumPy (pytest is installed by `.ci/run`;

@@ -425,3 +425,16 @@ shared the cores): at ss_cold deck e stopped at its check "e2: held side not at 
 ff_hot deck s ran past its 600 s.
 Cause: not examined yet (the hold's L-C branch at ss_cold; deck s's cost at ff_hot under load).
 Status: open; model_agreement is measured at tt only (signoff/pending).
+
+## 2026-12-25 model bench: mismatch samples stop at its capacitance holds (open)
+Seen: `make mismatch-transistor`'s model run (20 fixed seeds at tt, extracted gm_cell): about half
+of the samples stop inside the bench, most at deck e's check that the held side of a capacitance
+measurement sits at 0 V (residuals from 6 uV to 19 V on a 1 V drive), one with a negative
+capacitance, one with the replica's G through nbias 2.8 % off the direct measurement, one with
+deck e's ngspice exiting 1 (each listed in docs/mismatch-transistor.md with its log's last line).
+The nominal run at tt finishes (model.match_pct -0.142 %).
+Cause: not located. The holds are lossless series L-C branches tuned to one frequency point each,
+with rshunt cancelled on their inner nodes: with a mismatch draw the .ac solution at those points
+is evidently ill-conditioned, since the same branches hold to 1e-13 V in other samples.
+Next: measure the capacitances from both phasors of a two-port drive instead of relying on an
+exact hold. Status: open (signoff/pending, mismatch_cutoff).

@@ -15,8 +15,8 @@ cut; their figures below are from the redesign's run where it re-measured them.
 |---|---|---|
 | R1 synchroniser latency shortens the window | the RTL's first synchroniser flop takes cmp on the 64th edge after int_rst falls (rtl/laoris_cal.sv); in ngspice with the SAR in d_cosim, a cmp edge 63.5 cycles after int_rst falls is captured and one at 64.5 is not (development deck of the harness, tt, ss_cold, ff_hot); the calibrated cutoff at tt (calibrated.fc_hz) | RTL as stated; the 63.5/64.5-cycle check gave code 31 and 63 (bit 5 cleared only for the earlier edge) in a one-off development run, not kept as a project bench; calibrated cutoff 148.7 Hz at tt (-0.9 %), no 3 % high offset (extracted, signoff run) |
 | R2 truncating SAR | dac6's half unit while cal_en = 0: `dac_code.half_na` (row dac_half_unit); the sar bench placing G between two codes | half unit 1.57 nA tt, 1.57 ss_cold, 1.50 ff_hot against 1.5625 (schematic, signoff run); the sar bench is not built yet (pending sar_bench) |
-| R3 replica offset | the chopped window (circuits/replica.spice); each sample's residual at zero input in the model bench; the mismatch row | chop built and running in every whole-circuit run; residual and mismatch runs not built yet (pending model, mismatch_cutoff) |
-| R4 mismatch budget | the mismatch row (model.fc_hz over 20 samples) and each sigma against its budget | not run: the model bench does not finish yet (pending mismatch_cutoff); the block budgets measured so far are in R20 and R22 |
+| R3 replica offset | the chopped window (circuits/replica.spice); each sample's residual at zero input in the model bench; the mismatch row | chop built and running in every whole-circuit run; residual at zero input 0.30 % of Vref at tt (model bench, extracted, development run), sigma 0.17 % over the 9 samples the model bench read (budget 0.3 %; docs/mismatch-transistor.md) |
+| R4 mismatch budget | the mismatch row (model.fc_hz over 20 samples) and each sigma against its budget | docs/mismatch-transistor.md (20 fixed seeds at tt, extracted, outside CI): model.fc_hz read on 9 of 20 samples (146.0-152.0 Hz, within 138-162), 11 stopped inside the bench; over those 9, cell match G2 G3 / (G4 G_replica) sigma 0.52 % (budget 1.6), comparator offset 0.64 mV (0.7), residual 0.17 % (0.3), C_R,eff / sqrt(C1 C2) 0.12 % (0.1, missed); the transistor calibration over the same seeds 143.8-153.1 Hz, sigma 1.74 %, 20 of 20 within (pending mismatch_cutoff) |
 | R5 DAC range centred too high | gm_code G ratios at every corner (rows gm_tracking_high, gm_tracking_low); the crossings run with iref +-20 % | G(62)/G(22) 1.75 tt, 1.76 ss_cold, 1.68 ff_hot (>= 1.6); G(1)/G(22) 0.42, 0.41, 0.50 (<= 0.66); calibrated codes 21, 21, 19 (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points): codes 14 to 32, 28 at iref 80 nA and 15 at 120 nA, all well inside 1..62 |
 | R6 headroom at ss_cold | gm_code.margin_mv at every corner (row gm_headroom) | margin 145 mV tt, 79 ss_cold, 81 ff_hot (>= 50) (extracted, signoff run) |
 | R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise | replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt; the restarted search runs (startup, tt, first cut, development run); settle_us worst of all nodes 152 tt, 178 ss_cold, 131 ff_hot (extracted, signoff run). The restarted search is not followed to done in any bench |
@@ -33,11 +33,11 @@ cut; their figures below are from the redesign's run where it re-measured them.
 | R15 noise judged on another figure | calibrated.noise_uvrms is ngspice's inoise_total over 0.5 Hz-1 kHz, out_noise_referred_uvrms printed beside it; measurement tests (known answer, factor 2, garbled input) | inoise_total 482 uVrms tt, 439 ss_cold, 633 ff_hot (<= 800; stretch 500 missed at ff_hot); output noise over the passband gain 90, 85, 115 (extracted, signoff run) |
 | R16 large-signal error nulled at three corners | gm_code.compress_pct at every corner (the replica now integrates Vref/4 on a degeneration that is linear to first order); `make crossings` | compress 0.29 % tt, 0.27 ss_cold, 0.23 ff_hot (<= 0.5) (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points of process x supply x temperature x passives and iref +-20 %): cutoff -4.40 % to +0.80 % of 150 Hz, mean -2.1 %; every point within the row's +-5 %, 11 outside the 3 % budget (pending cutoff_budget; design notes, "the replica-to-filter mapping sits about 2.9 % low") |
 | R17 S-shaped G moves large signals' cutoff | thd row and its stretch at every corner; the model's long records | THD 0.20 % tt, 0.25 ss_cold, 0.14 ff_hot (< 1.5, stretch 0.5 met) (extracted, signoff run); 0.10-0.32 % at the 42 crossings (schematic); the long records are not built (pending model) |
-| R18 decks draw different mismatch | every deck of the calibrated command starts with the same top instance (benches/calibrated/top_dut.inc); `make mismatch-transistor` | the decks as stated; the 20-seed comparison is not run (pending mismatch_transistor) |
+| R18 decks draw different mismatch | every deck of the calibrated command starts with the same top instance (benches/calibrated/top_dut.inc); `make mismatch-transistor` | the decks as stated; docs/mismatch-transistor.md compares each sample's transistor calibration with the model bench's: on the 9 samples both read, the model's code equals the transistor's in 5 (cutoffs within 0.32 %) and is one code higher in 4 (+2.1 to +2.3 %); model.match_pct -0.12 to -0.19 % (model against the transistor .ac at the model's code) |
 | R19 rst_n released asynchronously | the reset synchroniser in the RTL; the Icarus reset test; a sar bench case | not built yet (pending logic_reset, sar_reset, sar_bench) |
-| R20 comparator offset never simulated | cmp_offset bench, 20 mismatch samples at tt (row cmp_offset) | offset sigma 0.38 mV (<= 0.7) (schematic, signoff run); per-sample offset in the model bench: not finishing yet (pending model) |
+| R20 comparator offset never simulated | cmp_offset bench, 20 mismatch samples at tt (row cmp_offset) | offset sigma 0.38 mV (<= 0.7) (schematic, signoff run); per-sample offset in the model bench (deck e, whole top netlist): sigma 0.64 mV over the 9 samples it read (docs/mismatch-transistor.md, extracted), against 0.38 mV in the comparator alone; the difference is not examined yet |
 | R21 two documentation folders | one docs/ folder; the second review's cases in docs/review.md | done: doc/ removed, its cases below |
-| R22 cells' own G mismatch sets the cutoff spread | gm_match: five cells on one dac6 at code 21, 20 samples at tt (row gm_match); the mismatch row; `make mismatch-transistor` | one cell's G sigma 0.43 % (<= 0.8) (extracted, signoff run); the mismatch row and the whole-circuit run are not measured (pending mismatch_cutoff, mismatch_transistor) |
+| R22 cells' own G mismatch sets the cutoff spread | gm_match: five cells on one dac6 at code 21, 20 samples at tt (row gm_match); the mismatch row; `make mismatch-transistor` | one cell's G sigma 0.43 % (<= 0.8) (extracted, signoff run); whole circuit over 20 seeds at tt (docs/mismatch-transistor.md, extracted): calibrated cutoff sigma 1.74 %, -4.1 to +2.1 % of 150 Hz, against 6.9 % sigma and -11.5 to +16.6 % in the first cut; the mismatch row itself is measured outside CI only (pending mismatch_cutoff) |
 | R23 no clock leaves the SAR unknown | the Icarus reset test with no clock; a whole-circuit run with no clock | not built yet (pending logic_reset, sar_reset) |
 
 ## Cases from the second review of the plan
