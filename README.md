@@ -42,7 +42,7 @@ and the clock.
 ## Results
 
 From the whole `signoff run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone,
-2026-12-24, commit 082df12), at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+2026-12-25, commit d6b2ba1), at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). "Extracted": the gm_cell is
 simulated as extracted from its layout (every cell of the filter and the replica); dac6, the
 comparator, the ladder and the levels above are schematic, with estimated wire loads.
@@ -51,26 +51,27 @@ comparator, the ladder and the levels above are schematic, with estimated wire l
 | figure | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
 | calibration time, reset release to done | <= 4 ms | 3.53 | 3.53 | 3.53 | calibration | extracted |
-| calibrated code | 1..62 | 21 | 21 | 18 | calibration | extracted |
-| gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.69 | calibration | extracted |
-| power after calibration | <= 12 uW (tt) | 0.93 | 0.77 | 1.32 | calibration | extracted |
-| filter output CM error after done | <= 20 mV (own) | 8.3 | 16.5 | 3.6 | calibration | extracted |
-| -3 dB cutoff at the calibrated code | 150 Hz +-5 % | 148.7 | 148.4 | **141.5** | calibrated | extracted |
+| calibrated code | 1..62 | 21 | 21 | 19 | calibration | extracted |
+| gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
+| power after calibration | <= 12 uW (tt) | 0.93 | 0.77 | 1.34 | calibration | extracted |
+| filter output CM error after done | <= 20 mV (own) | 8.3 | 16.5 | 4.2 | calibration | extracted |
+| -3 dB cutoff at the calibrated code | 150 Hz +-5 % (budget 3 %) | 148.7 | 148.4 | 144.8 | calibrated | extracted |
 | cutoff untrimmed (code 32), for reference | none | 185.3 | 184.9 | 184.8 | calibrated | extracted |
-| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.20 | 0.25 | 0.14 | calibrated | extracted |
-| input-referred noise (inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 633 | calibrated | extracted |
+| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.20 | 0.25 | 0.13 | calibrated | extracted |
+| input-referred noise (inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibrated | extracted |
 | output noise over the passband gain, for reference | none | 90 | 85 | 115 | calibrated | extracted |
 | CMFB phase margin, least of X, OUT, replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
-| start-up, worst output CM settling | <= 250 us | 152 | 178 | 131 | startup | extracted |
-| gm_cell G at code 22 | none | 20.8 nS | 22.8 nS | 19.2 nS | gm_code | extracted |
-| G(62)/G(22), G(1)/G(22) | >= 1.6, <= 0.66 (own) | 1.75, 0.42 | 1.76, 0.41 | 1.68, 0.50 | gm_code | extracted |
-| replica's compression at Vref/4 | <= 0.5 % (own) | 0.29 | 0.27 | 0.23 | gm_code | extracted |
-| gm_cell DC gain; headroom margin | >= 40 dB; >= 50 mV (own) | 59.3; 145 | 60.2; 79 | 56.0; 81 | gm_code | extracted |
-| one cell's G sigma, 20 samples at tt | <= 0.8 % (own) | 0.43 | | | gm_match | extracted |
+| start-up, worst output CM settling | <= 250 us | 152 | 178 | 130 | startup | extracted |
+| gm_cell G at code 22 | none | 20.8 nS | 22.8 nS | 19.1 nS | gm_code | extracted |
+| G(62)/G(22), G(1)/G(22) | >= 1.6, <= 0.66 (own) | 1.75, 0.42 | 1.76, 0.41 | 1.69, 0.50 | gm_code | extracted |
+| replica's compression at Vref/4 | <= 0.5 % (own) | 0.29 | 0.28 | 0.22 | gm_code | extracted |
+| gm_cell DC gain; headroom margin | >= 40 dB; >= 50 mV (own) | 59.0; 145 | 59.9; 104 | 55.2; 81 | gm_code | extracted |
+| one cell's G sigma, 20 samples at tt | <= 0.8 % (own) | 0.42 | | | gm_match | extracted |
 | comparator offset sigma, 20 samples | <= 0.7 mV (own) | 0.38 | | | cmp_offset | schematic |
 | comparator lag on 0.2 mV/us | <= 2.5 us (own) | 1.67 | 1.49 | 1.55 | cmp_lag | schematic |
 | dac6 half unit while cal_en = 0 | 1.4-1.72 nA (own) | 1.57 | 1.57 | 1.50 | dac_code | schematic |
-| largest non-MIM share of a node; tracking spread | <= 5 %; <= 1 % (own) | 4.29; 0.51 | 4.16; 0.39 | 4.57; 0.67 | caps | extracted |
+| dac6 pbias against nbias across cal_en | +-0.5 % (own) | -0.02 | -0.01 | -0.20 | dac_code | schematic |
+| largest non-MIM share of a node; tracking spread | <= 5 %; <= 1 % (own) | 4.29; 0.51 | 4.16; 0.39 | 4.58; 0.68 | caps | extracted |
 
 The gm_cell configuration (signoff/gm_cell.toml) passes: DRC clean, LVS match, the cell's DC gain
 as drawn, and its planted layout fault caught. The noise stretch goal is missed at ff_hot. signoff
@@ -122,8 +123,8 @@ holds each figure to the specification's locked limits (signoff/laoris.limits.to
 copy of the locked file). Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-CI (`.ci/run`, which calls `make test`) took 19 min 47 s on 8 cores on a clean clone
-(2026-12-24, commit 082df12); the table above is from that run.
+CI (`.ci/run`, which calls `make test`) took 18 min 35 s on 8 cores on a clean clone
+(2026-12-25, commit d6b2ba1); the table above is from that run.
 
 ## Layout of the project
 

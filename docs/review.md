@@ -6,7 +6,7 @@ of the review of the first cut (R15-R23): the test or run that would show it, an
 gave. Figures are ngspice on the transistor netlists, from the runs named: "extracted" where the
 bench simulates the gm_cell as extracted from its layout (every bench with a gm_cell in it since
 the redesign), "schematic" otherwise; "not run" means exactly that. "signoff run" is the whole run
-of the project's configuration in CI (`.ci/run` on a clean clone, 2026-12-24, commit 082df12)
+of the project's configuration in CI (`.ci/run` on a clean clone, 2026-12-25, commit d6b2ba1)
 unless an older run is named; "development run" is a single `signoff sim` of one bench at one
 corner, or a plain ngspice deck where said. Rows R1-R14 and S1-S3 were first filled on the first
 cut; their figures below are from the redesign's run where it re-measured them.
@@ -18,26 +18,26 @@ cut; their figures below are from the redesign's run where it re-measured them.
 | R3 replica offset | the chopped window (circuits/replica.spice); each sample's residual at zero input in the model bench; the mismatch row | chop built and running in every whole-circuit run; residual at zero input 0.30 % of Vref at tt (model bench, extracted, development run), sigma 0.17 % over the 9 samples the model bench read (budget 0.3 %; docs/mismatch-transistor.md) |
 | R4 mismatch budget | the mismatch row (model.fc_hz over 20 samples) and each sigma against its budget | docs/mismatch-transistor.md (20 fixed seeds at tt, extracted, outside CI): model.fc_hz read on 9 of 20 samples (146.0-152.0 Hz, within 138-162), 11 stopped inside the bench; over those 9, cell match G2 G3 / (G4 G_replica) sigma 0.52 % (budget 1.6), comparator offset 0.64 mV (0.7), residual 0.17 % (0.3), C_R,eff / sqrt(C1 C2) 0.12 % (0.1, missed); the transistor calibration over the same seeds 143.8-153.1 Hz, sigma 1.74 %, 20 of 20 within (pending mismatch_cutoff) |
 | R5 DAC range centred too high | gm_code G ratios at every corner (rows gm_tracking_high, gm_tracking_low); the crossings run with iref +-20 % | G(62)/G(22) 1.75 tt, 1.76 ss_cold, 1.68 ff_hot (>= 1.6); G(1)/G(22) 0.42, 0.41, 0.50 (<= 0.66); calibrated codes 21, 21, 19 (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points): codes 14 to 32, 28 at iref 80 nA and 15 at 120 nA, all well inside 1..62 |
-| R6 headroom at ss_cold | gm_code.margin_mv at every corner (row gm_headroom) | margin 145 mV tt, 79 ss_cold, 81 ff_hot (>= 50) (extracted, signoff run) |
-| R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise | replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt; the restarted search runs (startup, tt, first cut, development run); settle_us worst of all nodes 152 tt, 178 ss_cold, 131 ff_hot (extracted, signoff run). The restarted search is not followed to done in any bench |
+| R6 headroom at ss_cold | gm_code.margin_mv at every corner (row gm_headroom) | margin 145 mV tt, 104 ss_cold, 81 ff_hot (>= 50) (extracted, signoff run) |
+| R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise | replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt; the restarted search runs (startup, tt, first cut, development run); settle_us worst of all nodes 152 tt, 178 ss_cold, 130 ff_hot (extracted, signoff run). The restarted search is not followed to done in any bench |
 | R8 CMFB measured on a loop not in the filter | cmfb bench: each cmc node broken as built (X, OUT with load, replica with comparator), Blackman's impedance formula | least of the three 75.7 deg tt, 79.3 ss_cold, 73.2 ff_hot (extracted, signoff run); X had 38.5 deg in the first cut and the replica 47.4 deg at ff_hot in the redesign's first CI run: both fixed (design notes) |
 | R9 G4 a negative resistor | calibrated: 1 Hz gain within 1 dB of 0 and phase within 10 deg of 0 before fc is taken (laoris_meas.check_passband, tested) | passband check passed at tt, ss_cold, ff_hot (extracted, signoff run); the check refuses an inverted or latched filter (tests). It does not catch a filter on a false operating point with a normal passband (design notes, second operating point) |
 | R10 comparator bias | dac6's ibias_cmp leg, switched in the comparator; nbias current at one code with cal_en 0 and 1 differs only by the half unit (dac_code) | ibias_cmp leg fixed on dac6's side; nbias current with cal_en 0 and 1 at code 22 differs by the half unit only, 1.57 nA at tt (dac_code, schematic, signoff run); the pbias branch now checked the same way (row dac_pbias_tracking, +-0.5 %): -0.02 % tt, -0.01 ss_cold, -0.20 ff_hot (schematic, signoff run), after a pull-down in the replica's pbias switch was found sinking 2.8 nA at ff_hot with cal_en = 1 only (-7.35 % on this figure; the search ended a code low: design notes) |
 | R11 comparator lag on the ramp | cmp_lag bench at every corner (row cmp_lag) | 1.67 us tt, 1.49 ss_cold, 1.55 ff_hot against 2.5 (schematic, signoff run) |
-| R12 input devices load the nodes | caps bench: each node's capacitance over its MIM units and their spread (rows caps_non_mim, caps_tracking) | largest non-MIM share 4.29 % tt, 4.16 ss_cold, 4.57 ff_hot (<= 5); tracking spread 0.51, 0.39, 0.67 % (<= 1) (extracted, signoff run) |
+| R12 input devices load the nodes | caps bench: each node's capacitance over its MIM units and their spread (rows caps_non_mim, caps_tracking) | largest non-MIM share 4.29 % tt, 4.16 ss_cold, 4.58 ff_hot (<= 5); tracking spread 0.51, 0.39, 0.68 % (<= 1) (extracted, signoff run) |
 | R13 mid-level cmp becomes X | the harness's adc_bridge has one threshold (in_low = in_high = vdd/2), so cmp is 0 or 1 at the capture edge; a sar bench case with cmp at X | bridge as stated; an Icarus case with cmp = X is not built yet (pending sar_bench) |
-| R14 cal_en falling shorts nbias | dac6 break-before-make (row dac_break_before_make); filter output CM after done in the calibration run (row done_cm_step) | break-before-make met at every corner (schematic, signoff run); output CM error after done 8.3 mV tt, 16.5 ss_cold, 3.6 ff_hot (<= 20) (extracted, signoff run), after the comparator's turn-off kick was fixed (28.8 mV at tt before, development run; design notes) |
+| R14 cal_en falling shorts nbias | dac6 break-before-make (row dac_break_before_make); filter output CM after done in the calibration run (row done_cm_step) | break-before-make met at every corner (schematic, signoff run); output CM error after done 8.3 mV tt, 16.5 ss_cold, 4.2 ff_hot (<= 20) (extracted, signoff run), after the comparator's turn-off kick was fixed (28.8 mV at tt before, development run; design notes) |
 | S1 cutoff follows G2 G3 / G4 | the model with G1..G4 per sample and the full biquad ("The Laoris model", rule 1) | the model bench measures G1..G4 at the model's code and its neighbours and the model computes the full biquad: at tt (extracted, development run of `signoff sim benches/model.toml model`) G1..G4 = 20.33, 20.33, 40.66, 40.83 nS, model.fc_hz 148.52 Hz against the transistor .ac's 148.73 at code 21 (model.match_pct -0.142 %); the bench runs outside CI (pending mismatch_cutoff) |
 | S2 plate swap reverses cell-side charge | effective C_R counts the cell-side capacitance twice (the replica's header; "The Laoris model", rule 2) | the model bench's deck e measures C_R's plate side (2.521 pF) and cell side (19.7 fF) and the model uses C_R,eff = (Cp + Cs)^2 / Cp = 2.561 pF (tt, extracted, development run); the transistor calibration includes the effect as it is |
 | S3 replica reset opened its CMFB | int_rst shorts a-b and outp-outn without vcm (circuits/replica.spice); startup bench measures the CMFB from either rail | fixed in the design; replica CM from either rail within 20 mV in 36 us and 20 us at tt (startup, schematic, first cut, development run) |
-| R15 noise judged on another figure | calibrated.noise_uvrms is ngspice's inoise_total over 0.5 Hz-1 kHz, out_noise_referred_uvrms printed beside it; measurement tests (known answer, factor 2, garbled input) | inoise_total 482 uVrms tt, 439 ss_cold, 633 ff_hot (<= 800; stretch 500 missed at ff_hot); output noise over the passband gain 90, 85, 115 (extracted, signoff run) |
-| R16 large-signal error nulled at three corners | gm_code.compress_pct at every corner (the replica now integrates Vref/4 on a degeneration that is linear to first order); `make crossings` | compress 0.29 % tt, 0.27 ss_cold, 0.23 ff_hot (<= 0.5) (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points of process x supply x temperature x passives and iref +-20 %): cutoff -4.40 % to +0.80 % of 150 Hz, mean -2.1 %; every point within the row's +-5 %, 11 outside the 3 % budget (pending cutoff_budget; design notes, "the replica-to-filter mapping sits about 2.9 % low") |
-| R17 S-shaped G moves large signals' cutoff | thd row and its stretch at every corner; the model's long records | THD 0.20 % tt, 0.25 ss_cold, 0.14 ff_hot (< 1.5, stretch 0.5 met) (extracted, signoff run); 0.10-0.32 % at the 42 crossings (schematic); the long records are not built (pending model) |
+| R15 noise judged on another figure | calibrated.noise_uvrms is ngspice's inoise_total over 0.5 Hz-1 kHz, out_noise_referred_uvrms printed beside it; measurement tests (known answer, factor 2, garbled input) | inoise_total 482 uVrms tt, 439 ss_cold, 614 ff_hot (<= 800; stretch 500 missed at ff_hot); output noise over the passband gain 90, 85, 115 (extracted, signoff run) |
+| R16 large-signal error nulled at three corners | gm_code.compress_pct at every corner (the replica now integrates Vref/4 on a degeneration that is linear to first order); `make crossings` | compress 0.29 % tt, 0.28 ss_cold, 0.22 ff_hot (<= 0.5) (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points of process x supply x temperature x passives and iref +-20 %): cutoff -4.40 % to +0.80 % of 150 Hz, mean -2.1 %; every point within the row's +-5 %, 11 outside the 3 % budget (pending cutoff_budget; design notes, "the replica-to-filter mapping sits about 2.9 % low") |
+| R17 S-shaped G moves large signals' cutoff | thd row and its stretch at every corner; the model's long records | THD 0.20 % tt, 0.25 ss_cold, 0.13 ff_hot (< 1.5, stretch 0.5 met) (extracted, signoff run); 0.10-0.32 % at the 42 crossings (schematic); the long records are not built (pending model) |
 | R18 decks draw different mismatch | every deck of the calibrated command starts with the same top instance (benches/calibrated/top_dut.inc); `make mismatch-transistor` | the decks as stated; docs/mismatch-transistor.md compares each sample's transistor calibration with the model bench's: on the 9 samples both read, the model's code equals the transistor's in 5 (cutoffs within 0.32 %) and is one code higher in 4 (+2.1 to +2.3 %); model.match_pct -0.12 to -0.19 % (model against the transistor .ac at the model's code) |
 | R19 rst_n released asynchronously | the reset synchroniser in the RTL; the Icarus reset test; a sar bench case | not built yet (pending logic_reset, sar_reset, sar_bench) |
 | R20 comparator offset never simulated | cmp_offset bench, 20 mismatch samples at tt (row cmp_offset) | offset sigma 0.38 mV (<= 0.7) (schematic, signoff run); per-sample offset in the model bench (deck e, whole top netlist): sigma 0.64 mV over the 9 samples it read (docs/mismatch-transistor.md, extracted), against 0.38 mV in the comparator alone; the difference is not examined yet |
 | R21 two documentation folders | one docs/ folder; the second review's cases in docs/review.md | done: doc/ removed, its cases below |
-| R22 cells' own G mismatch sets the cutoff spread | gm_match: five cells on one dac6 at code 21, 20 samples at tt (row gm_match); the mismatch row; `make mismatch-transistor` | one cell's G sigma 0.43 % (<= 0.8) (extracted, signoff run); whole circuit over 20 seeds at tt (docs/mismatch-transistor.md, extracted): calibrated cutoff sigma 1.74 %, -4.1 to +2.1 % of 150 Hz, against 6.9 % sigma and -11.5 to +16.6 % in the first cut; the mismatch row itself is measured outside CI only (pending mismatch_cutoff) |
+| R22 cells' own G mismatch sets the cutoff spread | gm_match: five cells on one dac6 at code 21, 20 samples at tt (row gm_match); the mismatch row; `make mismatch-transistor` | one cell's G sigma 0.42 % (<= 0.8) (extracted, signoff run); whole circuit over 20 seeds at tt (docs/mismatch-transistor.md, extracted): calibrated cutoff sigma 1.74 %, -4.1 to +2.1 % of 150 Hz, against 6.9 % sigma and -11.5 to +16.6 % in the first cut; the mismatch row itself is measured outside CI only (pending mismatch_cutoff) |
 | R23 no clock leaves the SAR unknown | the Icarus reset test with no clock; a whole-circuit run with no clock | not built yet (pending logic_reset, sar_reset) |
 
 ## Cases from the second review of the plan
