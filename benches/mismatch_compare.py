@@ -18,13 +18,14 @@ import argparse
 import datetime
 import math
 import os
-import re
 import statistics
 import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+import laoris_meas as lm  # noqa: E402
 # the model bench is not in the sign-off configuration yet; benches/model.toml adds it to it
 CONFIG = "benches/model.toml"
 
@@ -46,13 +47,10 @@ UNREAD = {}  # (run folder, sample): the last line of a sample's log whose figur
 
 
 def one_figure(text, name):
-    """The value of `name = value` if the text holds exactly one such line, else None."""
-    m = re.findall(r"^%s = (\S+)\s*$" % re.escape(name), text, re.M)
-    if len(m) != 1:
-        return None
+    """The value of the one line `name = number` in text (laoris_meas.read_figure), else None."""
     try:
-        return float(m[0])
-    except ValueError:
+        return lm.read_figure(text, name)
+    except lm.MeasureError:
         return None
 
 
@@ -70,7 +68,7 @@ def read_samples(folder, n, names, deck_logs=None):
             out[k] = None
             continue
         last = [l for l in text.splitlines() if l.strip()][-1:]
-        why = last[0].strip() if last else "empty log"
+        why = (last[0].strip() if last else "empty log").replace(ROOT + os.sep, "")
         figs = {}
         for name in names:
             v = one_figure(text, name)

@@ -30,13 +30,13 @@ Transistor: the whole circuit calibrates itself (SAR in d_cosim), then .ac at th
 Samples whose figures could not be read (the last line of the run's log):
 - sample 1, model: model: e2: held side not at 0 V (6.02e-06, 1.14e-12)
 - sample 6, model: model: e2: held side not at 0 V (6.96e-13, 7.24e-05)
-- sample 7, model: model: e: ngspice exit 1 (see /work/scratch/w_mm/build/signoff/laoris.sim.model/spec/model/tt_sample_7/model_e.log)
+- sample 7, model: model: e: ngspice exit 1 (see build/signoff/laoris.sim.model/spec/model/tt_sample_7/model_e.log)
 - sample 8, model: model: e2: held side not at 0 V (0.000234, 1.48e-12)
 - sample 9, model: model: capacitance -4.668769450833969e-12 F
 - sample 10, model: model: e2: held side not at 0 V (9.11e-05, 1.43e-12)
 - sample 11, model: model: e2: held side not at 0 V (2.99, 9.88e-13)
 - sample 12, model: model: e2: held side not at 0 V (7.2e-13, 19)
-- sample 14, model: model: e: Error: Transient op failed, timestep too small (see /work/scratch/w_mm/build/signoff/laoris.sim.model/spec/model/tt_sample_14/model_e.log)
+- sample 14, model: model: e: Error: Transient op failed, timestep too small (see build/signoff/laoris.sim.model/spec/model/tt_sample_14/model_e.log)
 - sample 17, model: model: replica G through nbias -2.790 % off the direct measurement at code 22
 - sample 20, model: model: e2: held side not at 0 V (3.65e-06, 1.17e-12)
 
