@@ -33,7 +33,7 @@ XNm14 m14 nbias m15 0 sg13_lv_nmos w=111u l=5u ng=37
 XNm15 m15 nbias 0 0 sg13_lv_nmos w=111u l=5u ng=37
 Em    dm 0 nbias 0 1
 * -- pbias meter: a copy of the PMOS diode (28 fingers w=0.5u l=40u), drain forced to v(pbias): it
-* carries the pbias branch's current (design review R17's "one bias per code": the replica and the
+* carries the pbias branch's current (design review R10: one bias per code, so the replica and the
 * filter must see the same pbias for the same nbias whether cal_en is 1 or 0) ---------------------
 XPm   dpm pbias vdd vdd sg13_lv_pmos w=14u l=40u ng=28
 Epm   dpm 0 pbias 0 1

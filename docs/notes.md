@@ -331,15 +331,14 @@ window's start), so it cannot be cut without giving up the offset that the area 
 the search would end at code 20 (148.1 Hz). The 3 % budget at ff_hot is missed by 0.5 % and
 stands as a budget line in signoff/pending.
 
-## 2026-12-24 calibration: the replica-to-filter mapping sits about 2.9 % low (open)
+## 2026-12-24 calibration: the cutoff sits 2-4 % low at most crossings (open)
 Seen: the crossings run (docs/crossings.md) puts the calibrated cutoff mostly 2-4 % below 150 Hz
 against the 3 % budget; the specification's +-5 % row holds at every point run. Plain ngspice
 decks (schematic gm_cell; one replica window with ideal int_rst and chop; the filter's .ac at
 cal_en = 0) give the continuous code c* at which one window ends exactly at Vref, and the filter's
 cutoff at c* - 0.5 (the half unit): 145.7 Hz at tt 1.2 V 27 C, 145.7 at tt 1.08 V 70 C bcs, 145.75
-at tt 1.32 V 0 C wcs. So the mapping from the replica's G to the filter's cutoff is 2.8-2.9 % low
-and nearly constant; the spread around it is the code step (+-1.1 %) and the comparator's
-decision. Two terms are measured, at tt:
+at tt 1.32 V 0 C wcs. By these decks the mapping from the replica's G to the filter's cutoff is 2.8-2.9
+% low at all three points (but see below: the window deck is not the calibration itself). Two terms are measured, at tt:
 - the filter's own Q is 0.701 at code 20 (phase -90 deg at f0 = 146.3 Hz, .ac): the -3 dB point
   sits 0.8 % below f0;
 - one window at code 21 ends at 100.85 mV, 1.05 % above what the replica cell's DC G (20.06 nS,

@@ -31,7 +31,7 @@ cut; their figures below are from the redesign's run where it re-measured them.
 | S2 plate swap reverses cell-side charge | effective C_R counts the cell-side capacitance twice (the replica's header; "The Laoris model", rule 2) | the model bench's deck e measures C_R's plate side (2.521 pF) and cell side (19.7 fF) and the model uses C_R,eff = (Cp + Cs)^2 / Cp = 2.561 pF (tt, extracted, development run); the transistor calibration includes the effect as it is |
 | S3 replica reset opened its CMFB | int_rst shorts a-b and outp-outn without vcm (circuits/replica.spice); startup bench measures the CMFB from either rail | fixed in the design; replica CM from either rail within 20 mV in 36 us and 20 us at tt (startup, schematic, first cut, development run) |
 | R15 noise judged on another figure | calibrated.noise_uvrms is ngspice's inoise_total over 0.5 Hz-1 kHz, out_noise_referred_uvrms printed beside it; measurement tests (known answer, factor 2, garbled input) | inoise_total 482 uVrms tt, 439 ss_cold, 614 ff_hot (<= 800; stretch 500 missed at ff_hot); output noise over the passband gain 90, 85, 115 (extracted, signoff run) |
-| R16 large-signal error nulled at three corners | gm_code.compress_pct at every corner (the replica now integrates Vref/4 on a degeneration that is linear to first order); `make crossings` | compress 0.29 % tt, 0.28 ss_cold, 0.22 ff_hot (<= 0.5) (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points of process x supply x temperature x passives and iref +-20 %): cutoff -4.40 % to +0.80 % of 150 Hz, mean -2.1 %; every point within the row's +-5 %, 11 outside the 3 % budget (pending cutoff_budget; design notes, "the replica-to-filter mapping sits about 2.9 % low") |
+| R16 large-signal error nulled at three corners | gm_code.compress_pct at every corner (the replica now integrates Vref/4 on a degeneration that is linear to first order); `make crossings` | compress 0.29 % tt, 0.28 ss_cold, 0.22 ff_hot (<= 0.5) (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points of process x supply x temperature x passives and iref +-20 %): cutoff -4.40 % to +0.80 % of 150 Hz, mean -2.1 %; every point within the row's +-5 %, 11 outside the 3 % budget (pending cutoff_budget; design notes, "the cutoff sits 2-4 % low at most crossings") |
 | R17 S-shaped G moves large signals' cutoff | thd row and its stretch at every corner; the model's long records | THD 0.20 % tt, 0.25 ss_cold, 0.13 ff_hot (< 1.5, stretch 0.5 met) (extracted, signoff run); 0.10-0.32 % at the 42 crossings (schematic); the long records are not built (pending model) |
 | R18 decks draw different mismatch | every deck of the calibrated command starts with the same top instance (benches/calibrated/top_dut.inc); `make mismatch-transistor` | the decks as stated; docs/mismatch-transistor.md compares each sample's transistor calibration with the model bench's: on the 9 samples both read, the model's code equals the transistor's in 5 (cutoffs within 0.32 %) and is one code higher in 4 (+2.1 to +2.3 %); model.match_pct -0.12 to -0.19 % (model against the transistor .ac at the model's code) |
 | R19 rst_n released asynchronously | the reset synchroniser in the RTL; the Icarus reset test; a sar bench case | not built yet (pending logic_reset, sar_reset, sar_bench) |
