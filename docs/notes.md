@@ -306,15 +306,15 @@ Third look (plain ngspice decks at ff_hot, extracted gm_cell, DC with the replic
 at the same code the filter's cutoff with cal_en = 1 was 2.4 % above that with cal_en = 0 (code
 18: 144.8 against 141.5 Hz), although the half unit that cal_en = 0 adds should move it the other
 way. Ammeters in dac6's pbias branch: with cal_en = 0 the PMOS diode carried 35.92 nA against
-36.16 nA in the NMOS mirror (0.24 nA net from the gates on pbias); with cal_en = 1, 38.40 against
+36.16 nA in the NMOS mirror (0.24 nA net into pbias from elsewhere, not traced); with cal_en = 1, 38.40 against
 35.58 nA, so 2.8 nA left pbias through something on at cal_en = 1 only. That was the pull-down of
 the replica pbias T's middle node (NMOS w=0.15u l=0.5u at VGS = 0 with 1.07 V across it at ff, 70
 C): while the T passes, the middle node is pbias. So the replica's PMOS currents ran about 8 %
 above the filter's during the search, and the "G1 at cal_en = 1" of the first look carried the same
 error; the filter's G2-G4 were not the cause.
 Fix: the pull-down is a PMOS gated by g_on (off with VSG = -0.25 V while the T passes). Result at
-ff_hot: pbias diode 35.32 against 35.59 nA in the mirror at cal_en = 1 (the same 0.26 nA as at
-cal_en = 0); the cutoff at cal_en = 1 now sits half a unit below cal_en = 0 at every code (code
+ff_hot: pbias diode 35.32 against 35.59 nA in the mirror at cal_en = 1 (0.27 nA, against 0.24 nA
+at cal_en = 0); the cutoff at cal_en = 1 now sits half a unit below cal_en = 0 at every code (code
 18: 139.8 against 141.5 Hz); the calibrated bench ends at code 19, 144.8 Hz (-3.5 %), and at tt
 and ss_cold at code 21, 148.7 and 148.4 Hz as before (development runs of `signoff sim ...
 calibrated`, extracted gm_cell). The row is met at the three corners. Guard: the dac_code bench
@@ -337,8 +337,9 @@ against the 3 % budget; the specification's +-5 % row holds at every point run. 
 decks (schematic gm_cell; one replica window with ideal int_rst and chop; the filter's .ac at
 cal_en = 0) give the continuous code c* at which one window ends exactly at Vref, and the filter's
 cutoff at c* - 0.5 (the half unit): 145.7 Hz at tt 1.2 V 27 C, 145.7 at tt 1.08 V 70 C bcs, 145.75
-at tt 1.32 V 0 C wcs. By these decks the mapping from the replica's G to the filter's cutoff is 2.8-2.9
-% low at all three points (but see below: the window deck is not the calibration itself). Two terms are measured, at tt:
+at tt 1.32 V 0 C wcs. By these decks the mapping from the replica's G to the filter's cutoff is
+2.8-2.9 % low at all three points (but see below: the window deck is not the calibration
+itself). Two terms are measured, at tt:
 - the filter's own Q is 0.701 at code 20 (phase -90 deg at f0 = 146.3 Hz, .ac): the -3 dB point
   sits 0.8 % below f0;
 - one window at code 21 ends at 100.85 mV, 1.05 % above what the replica cell's DC G (20.06 nS,
