@@ -3,6 +3,8 @@
 #   make layout  the gm_cell layout from layout/gm_cell.tcl (Magic) into build/gds/gm_cell.gds
 #   make test    own tests, then `signoff run` on each configuration in signoff/, then the open list
 #   make demo    the whole circuit calibrating at typical: code, time, gain, and a plot
+#   make logic-benches  the SAR's self-checking bench and reset test (Icarus)
+#   make flow    the SAR through the stock OpenROAD flow (ORFS) into build/flow/ (about 1.5 min)
 # Outside CI (long; each writes its record under docs/):
 #   make crossings             the calibrated bench at process x supply x temperature x passives
 #                              and iref +-20 % (docs/crossings.md)
@@ -54,7 +56,17 @@ model-bench: rtl layout
 mismatch-transistor: rtl layout
 	$(PYTHON) benches/mismatch_compare.py --samples 20
 
+# The SAR's benches (Icarus): the self-checking bench around the model, and the reset test.
+logic-benches: rtl
+	$(PYTHON) benches/sar.py
+	iverilog -g2012 -o build/rtl/reset.vvp benches/reset_tb.sv rtl/laoris_cal.sv && vvp -n build/rtl/reset.vvp
+
+# The SAR through the stock OpenROAD flow: routing violations, slack at the slow and fast corners
+# (build/flow/check/) and a picture of the routed block (build/flow/laoris_cal_layout.png).
+flow:
+	flow/run.sh
+
 clean:
 	rm -rf build
 
-.PHONY: all rtl synth-check unit test demo crossings model-bench mismatch-transistor clean
+.PHONY: all rtl synth-check unit test demo logic-benches flow crossings model-bench mismatch-transistor clean

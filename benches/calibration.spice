@@ -20,8 +20,8 @@ Biref iref 0 i = 100n*min(1, v(vdd)/vdd)*(1 - exp(-max(v(iref), 0)/25m))   ; the
 *     An ideal 100 nA sink from t = 0 drags iref below ground while vdd is off and stalls the
 *     time step at ss_cold (vdd 0.59 V, 10.9 us).
 Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
-Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done laoris_sar t_rst=0.1m n_clk=593
-*     the clock stops after 593 periods (4.63 ms), 1 ms after done is due at 3.63 ms
+Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done err laoris_sar t_rst=0.1m n_clk=593
+*     the clock stops after 593 periods (4.63 ms), 0.98 ms after done is due at 3.65 ms
 * -- the ECG preamplifier: 100 mVpp differential at 150 Hz, CM vdd/2, 10 kOhm a side -------------
 Vcms  cms 0 pwl(0 0 20u {vdd/2})
 Vtp   inp_s cms sin(0 25m 150)

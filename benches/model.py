@@ -29,16 +29,23 @@ Transistor measurements (ngspice, one session a deck):
           code, some 14 min for the table at that rate; at cal_en = 0 to the 2 ms transient op).
   e       at the code estimated from b, cal_en = 1: (1) G_R measured directly with the real code
           lines (chop swept 0 to vdd, plates held): checks b's G_R(V1), and its cold operating
-          point checks deck s's V1 there; (2) .ac 10-100 kHz with
-          L-C branches on the plates and the replica cell's outputs: C_tot (plates driven, cell
-          side free), Cs (cell side driven, plates held) and Cp = C_tot - Cs, at v(a,b) near
-          Vref/2; C_R_eff = (Cp + Cs)^2 / Cp (model rule 2: the cell side's charge reverses at the
+          point checks deck s's V1 there; (2) three one-point .ac runs at 63 kHz,
+          the plates and the replica cell's outputs each held or driven by a source through a
+          1 F DC block, or let free: C_tot (plates driven, cell side free), Cs (cell side driven,
+          plates held) and Cp = C_tot - Cs, at v(a,b) near Vref/2 (Cp measured directly too, as
+          a check); C_R_eff = (Cp + Cs)^2 / Cp (model rule 2: the cell side's charge reverses at the
           chop); (3) comparator: plates driven through 10 kOhm, a slow DC search of v(a,b) - Vref
           from -8 to +8 mV and back (40 uV steps): offset = mean of the rising and falling trips,
           hysteresis = their difference; (4) lag on a 0.2 mV/us ramp from 8 mV below Vref, after
-          v(a,b) - Vref crosses the offset; (5) residual: vip and vin tied, one 64-period window
-          in transient (int_rst falls at 20 us, chop rises 32 periods later), v(a,b) at the
-          capture edge over Vref.
+          v(a,b) - Vref crosses the offset.
+  w       deck e's netlist at the model's first code c1 (DC G and .ac capacitances alone), in a
+          session of its own (after deck e's analyses a window's transient once stopped at time
+          step too small): (5) residual: vip and vin tied, one 64-period window in transient
+          (int_rst falls at 20 us, chop rises 32 periods later), v(a,b) at the capture edge over
+          Vref; (6) the same window on the ladder's step: its signal part (6 less 5) over
+          G_R VQ T / C_R_eff is the window's own gain K_WIN (the ramp moves the cell's outputs, and
+          the comparator loads the plates, as no DC or .ac point shows). Taken at c1, not at deck
+          e's estimate: the window's terms move with the code (at ff_hot, -1.1 % at code 26).
   a<c>    filter, cal_en = 0 (half unit on), one deck a code, only at the codes the model needs:
           the model's final code and its neighbours, and code 32. One .ac (0.1 Hz-1 kHz, 100
           points a decade) after the code's cold operating point (ngspice's .ac solves it anew;
@@ -54,9 +61,11 @@ Transistor measurements (ngspice, one session a deck):
           (code 21 with them 297 s, without 109 s). The operating point also gives V0 = V(nbias)
           (vgs of a dac6 device on nbias and vss): the half unit is I_inj(V0) - I_inj(V1) on b's
           sweep.
-Order: b and a32 start; e and s follow b. With b, e and s read, the model runs once for its code
-(its parameters then hold no filter G); decks a at that code and its neighbours follow; then the
-model runs again with their G and must end at the same code. So model_tables.csv holds V1, G_R
+Order: b and a32 start; e and s follow b. With b, e and s read, the model runs once on DC G and
+.ac capacitances alone (code c1; its parameters hold no filter G); deck w at c1 and decks a at c1
+and its neighbours follow; with w's residual and K_WIN the model runs again for its code (deck a
+is added at that code if c1's neighbours missed it); then once more with the filter's G, and must
+end at the same code. So model_tables.csv holds V1, G_R
 at every code but V0 and the filter's G and cutoffs only at the codes deck a measured.
 The model (model/laoris_model.sv, Icarus, with rtl/laoris_cal.sv unmodified and a 128 kHz clock)
 takes the parameters that model.py writes to SIGNOFF_DIR/laoris_model_params.svh, runs the
@@ -66,9 +75,9 @@ Figures: fc_hz, code, match_pct = 100 (fc_hz / fc_transistor_hz - 1) at the mode
 parameters at that code. Any failed simulation, unread or implausible figure, or a deck that drew
 other devices ends the run with a non-zero exit: a figure is never guessed.
 Cost at tt on the extracted gm_cell, one core a deck (`signoff sim benches/model.toml model
---corner tt`, two decks at a time): b 152 s, a32 285 s, s 212 s, e 140 s, a20, a21, a22 105, 116
-and 99 s; 1119 s of ngspice, 651 s from the first deck to the figures, 10 min 54 s for the whole
-signoff command. Decks run LAORIS_MODEL_JOBS at a time (default 2; one alone would need about
+--corner tt`, two decks at a time), before deck w was split off: b 152 s, a32 285 s, s 212 s,
+e 140 s, a20, a21, a22 105, 116 and 99 s; 1119 s of ngspice, 651 s from the first deck to the
+figures, 10 min 54 s for the whole signoff command. Decks run LAORIS_MODEL_JOBS at a time (default 2; one alone would need about
 19 min of ngspice, past the bench's 20 minutes with extraction).
 """
 import math
@@ -88,7 +97,7 @@ import laoris_meas as lm  # noqa: E402
 MeasureError = lm.MeasureError
 
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
-TIMEOUT_S = {"s": 600, "a": 900, "b": 600, "e": 900, "model": 300}   # s, each a<c>, b, e, Icarus
+TIMEOUT_S = {"s": 600, "a": 900, "b": 600, "e": 900, "w": 600, "p": 900, "model": 300}   # s: decks, Icarus
 V1_TOL = 1e-4             # V: nbias of a code from deck s against deck e's cold operating point
 S_TOL = 5e-11             # A: deck s's current at code 0 against deck b's injection at the holds
 T_CLK = 1.0 / 128e3            # the SAR's clock
@@ -112,9 +121,21 @@ L_HOLD = 1e14                                           # H: at 1 Hz each branch
 F_CX, F_CO = dec_point(0.1, 100, 590), dec_point(0.1, 100, 600)   # 79.4 and 100 kHz: C1, C2
 C_SER_A = 1e-16            # F: off its frequency a branch is 1e13 Ohm at 150 Hz
 CAP_CODE = 32
-# deck e: the replica's capacitances, `ac dec 100 10k 100k`, points 80, 90, 100
-F_CT, F_CS, F_CP = (dec_point(1e4, 100, k) for k in (80, 90, 100))
-C_SER_E = 1e-14            # F: removed (altered to 1e-30 F) after the .ac
+# deck e: the replica's capacitances, three one-point .ac runs at F_E, each port held or driven
+# through C_BLK (a DC block: 2.5 uOhm at F_E against the port's ~1 MOhm) or let free (1e-30 F)
+F_E = 63095.734448         # Hz
+C_BLK = 1.0                # F
+# deck a at the signal path's code: one DC sweep with X and OUT held differentially by sources
+# (their common mode left to the CMFB): Vin, then X, then Vout from 0 to -P_VMAX, to +P_VMAX and
+# back to 0 in P_STEP steps, the other two at 0; then .noise of v(outp, outn) against the input
+P_VMAX = 0.2               # V
+P_STEP = 0.005             # V
+P_NVD = int(round(2 * P_VMAX / P_STEP)) + 1      # table points, -P_VMAX .. +P_VMAX
+NOISE_BAND = (0.5, 1000.0)  # Hz: the specification's noise band
+NOISE_PER_DEC = 20
+NOISE_REC_S = 10.0         # s: the model's noise record
+NOISE_FS = 10e3            # Hz: its output samples (means over each interval)
+PATH_TOL = 0.03            # the DC sweep's slope at zero against the .ac holds' G
 
 
 # -------------------------------------------------------------------------------------------
@@ -520,8 +541,71 @@ def diff_network(name, p, n, branches):
     return s
 
 
-def deck_a(code, vdd, fp, vnb, caps):
-    """One code: its cold operating point and one .ac (holds, the cutoff; C1 and C2 if caps)."""
+def path_sweep():
+    """Deck a's signal-path sweep: (vin, vx, vo) at each point of one DC sweep, and for each of
+    the three the slice of points where it rises from -P_VMAX to +P_VMAX (the others at 0)."""
+    n = int(round(P_VMAX / P_STEP))
+    seg = [-P_STEP * k for k in range(n + 1)] + [-P_VMAX + P_STEP * k for k in range(1, 2 * n + 1)] + \
+        [P_VMAX - P_STEP * k for k in range(1, n + 1)]
+    z = [0.0] * len(seg)
+    vin, vx, vo = seg + z + z, z + seg + z, z + z + seg
+    m = len(seg)
+    rise = {name: (k * m + n, k * m + 3 * n + 1) for k, name in enumerate(("vin", "vx", "vo"))}
+    return vin, vx, vo, rise
+
+
+def path_elements():
+    """Bench elements of the signal path: the input's DC part and floating holds of X and OUT,
+    each through 1e15 Ohm (open) until the sweep lowers it to 1 mOhm."""
+    vin, vx, vo, _ = path_sweep()
+
+    def pwl(vals):
+        return "pwl(v(ps)," + ",".join("%d,%.6g" % (k, v) for k, v in enumerate(vals)) + ")"
+    return """* the signal path's DC sweep: position ps; input, X and OUT (differential holds)
+Vps   ps 0 0
+Bds   ds 0 V = %s
+Rhx   xip.xfilt.xp hx 1e15
+Vmhx  hx hx2 0
+Bhx   hx2 xip.xfilt.xn V = %s
+Rho   outp ho 1e15
+Vmho  ho ho2 0
+Bho   ho2 outn V = %s
+""" % (pwl(vin), pwl(vx), pwl(vo))
+
+
+def path_control(code):
+    """Control lines of the signal path: the DC sweep (X and OUT held), then .noise of
+    v(outp, outn) against the input source with the holds open again."""
+    n = len(path_sweep()[0])
+    return """destroy all
+alter rhx = 1m
+alter rho = 1m
+save v(ps) v(inp) v(inn) v(xip.xfilt.xp) v(xip.xfilt.xn) v(outp) v(outn) i(vmhx) i(vmho)
+dc vps 0 %(last)d 1
+let pvi = v(inp) - v(inn)
+let pvx = v(xip.xfilt.xp) - v(xip.xfilt.xn)
+let pvo = v(outp) - v(outn)
+let pix = i(vmhx)
+let pio = i(vmho)
+wrdata p_dc_c%(code)d.txt pvi pvx pvo pix pio
+destroy all
+alter rhx = 1e15
+alter rho = 1e15
+noise v(outp,outn) vd dec %(per)d %(f0).6g %(f1).6g
+setplot noise1
+let pon = onoise_spectrum
+let pin = inoise_spectrum
+wrdata p_noise_c%(code)d.txt pon pin
+setplot noise2
+let pon_total_c%(code)d = onoise_total
+let pin_total_c%(code)d = inoise_total
+print pon_total_c%(code)d pin_total_c%(code)d
+""" % dict(last=n - 1, code=code, per=NOISE_PER_DEC, f0=NOISE_BAND[0], f1=NOISE_BAND[1])
+
+
+def deck_a(code, vdd, fp, vnb, caps, path=False, ac=True):
+    """One code: its cold operating point and one .ac (holds, the cutoff; C1 and C2 if caps);
+    with path, the signal path's DC sweep and .noise after it (deck p: those alone, ac = False)."""
     hold = ("L", L_HOLD)
     cap = ("C", C_SER_A)
     body = HEAD + code_sources(code, vdd) + """Vcal  cal_en 0 0                        ; after done: half unit on, replica off
@@ -548,11 +632,16 @@ Rpb   xip.b hcm 1g
         body += "* X and OUT: holds at F_HOLD (0,0), (1,0), (0,1) V\n"
     body += diff_network("x", "xip.xfilt.xp", "xip.xfilt.xn", xb)
     body += diff_network("o", "outp", "outn", ob)
+    if path:
+        body = body.replace("Vd    d 0 dc 0 ac 1\n", "Vd    d ds dc 0 ac 1\n")
+        body += path_elements()
     body += NODESET
     ctl = ".control\nset num_threads=1\n" + OPTRAN + "set wr_singlescale\nset wr_vecnames\n"
+    ctl += fp_lines(fp)
+    if not ac:
+        return body + ctl + path_control(code) + ".endc\n.end\n"
     ctl += "save v(d) v(outp) v(outn) v(inp) v(inn) v(xip.xfilt.xp) v(xip.xfilt.xn) " \
            "i(vmxp) i(vmxn) i(vmop) i(vmon)\n"
-    ctl += fp_lines(fp)
     ctl += "ac dec 100 0.1 %s\n" % ("100k" if caps else "1k")
     ctl += """let vnb_c%d = @%s[vgs]
 print vnb_c%d
@@ -574,10 +663,10 @@ let ix_im = imag(ix)
 let io_re = real(io)
 let io_im = imag(io)
 wrdata a_c%d.txt vd_re vd_im vo_re vo_im vi_re vi_im vx_re vx_im ix_re ix_im io_re io_im
-.endc
-.end
 """ % (code, vnb, code, code)
-    return body + ctl
+    if path:
+        ctl += path_control(code)
+    return body + ctl + ".endc\n.end\n"
 
 
 S_HOLDS = 3      # deck s: nbias held at 3 voltages across b's range
@@ -689,8 +778,55 @@ wrdata b.txt vnb vq vref ia
     return body
 
 
-def deck_e(code, vdd, fp):
-    cap = ("C", C_SER_E)
+def block_port(name, p, n):
+    """A port (p, n) through ammeters and a DC block C_BLK a side to sources of AC amplitude
+    +-amp/2 (set by cap_runs): held at 0 V AC, driven, or (C_BLK altered to 1e-30 F) free."""
+    s = ""
+    for sd, node in (("p", p), ("n", n)):
+        s += "Vm%s%s %s h%s%s 0\n" % (name, sd, node, name, sd)
+        s += "Cb%s%s h%s%s s%s%s %g\n" % (name, sd, name, sd, name, sd, C_BLK)
+        s += "Vd%s%s s%s%s 0 dc 0 ac 0\n" % (name, sd, name, sd)
+    return s
+
+
+# deck e (2): which port is driven (1), held (0) or free (None) in each one-point .ac
+CAP_RUNS = (("e2t", 1, None), ("e2s", 0, 1), ("e2p", 1, 0))
+
+
+def cap_runs():
+    """Control lines of the three .ac runs: C_tot (plates driven, cell side free), Cs (cell side
+    driven, plates held) and Cp (plates driven, cell side held), each on its own operating point
+    (about 9 s a run at tt)."""
+    s = ""
+    for tag, pa, sa in CAP_RUNS:
+        for name, amp in (("p", pa), ("s", sa)):
+            c = C_BLK if amp is not None else 1e-30
+            a = amp or 0
+            s += "alter cb%sp = %g\nalter cb%sn = %g\n" % (name, c, name, c)
+            s += "alter @vd%sp[acmag] = %g\nalter @vd%sn[acmag] = %g\n" % (name, a / 2, name, a / 2)
+            s += "alter @vd%sn[acphase] = 180\n" % name
+        s += "save v(xip.a) v(xip.b) v(xip.xrep.outp) v(xip.xrep.outn) i(vmpp) i(vmpn) i(vmsp) i(vmsn)\n"
+        s += "ac lin 1 %.10g %.10g\n" % (F_E, F_E)
+        s += """let vp = v(xip.a) - v(xip.b)
+let vs = v(xip.xrep.outp) - v(xip.xrep.outn)
+let ip = (i(vmpp) - i(vmpn))/2
+let is = (i(vmsp) - i(vmsn))/2
+let vp_re = real(vp)
+let vp_im = imag(vp)
+let vs_re = real(vs)
+let vs_im = imag(vs)
+let ip_re = real(ip)
+let ip_im = imag(ip)
+let is_re = real(is)
+let is_im = imag(is)
+wrdata %s.txt vp_re vp_im vs_re vs_im ip_re ip_im is_re is_im
+destroy all
+""" % tag
+    return s
+
+
+def deck_e(code, vdd, fp, windows=False):
+    """Deck e at code: (1)-(4); with windows, deck w: the same netlist, and (5), (6) alone."""
     body = HEAD + code_sources(code, vdd) + """Vcal  cal_en 0 {vdd}
 * int_rst and chop: DC levels, or the window in transient (rmode, cmode = 1). The edges are PWL
 * voltage sources, not pwl(time) in the B sources: those set no breakpoints, and the 2 us steps of
@@ -727,15 +863,10 @@ Ccmp  cmp 0 2f                          ; the SAR's synchroniser input
 * (5) vip and vin tied for the residual
 Rtie  xip.vip xip.vin 1e15
 """
-    body += "* plates and the replica cell's outputs: C_tot at F_CT, Cs at F_CS, Cp at F_CP\n"
-    body += diff_network("p", "xip.a", "xip.b", [(F_CT, cap, 1), (F_CS, cap, 0), (F_CP, cap, 1)])
-    body += diff_network("s", "xip.xrep.outp", "xip.xrep.outn", [(F_CS, cap, 1), (F_CP, cap, 0)])
+    body += "* plates (p) and the replica cell's outputs (s): ammeters, DC blocks, AC sources\n"
+    body += block_port("p", "xip.a", "xip.b") + block_port("s", "xip.xrep.outp", "xip.xrep.outn")
     body += NODESET
-    cut = "* the capacitance branches out of the way of the DC searches and transients (their inner\n"
-    cut += "* nodes keep rshunt's 1 pS: no node is left with nothing but 1e-30 F and an inductor)\n"
-    cut += "".join("alter c%s%d%s = 1e-30\nalter r%s%d%s = 1e30\n" % (n, k, sd, n, k, sd)
-                   for n, nb in (("p", 3), ("s", 2)) for k in range(nb) for sd in "pn")
-    body += ".control\nset num_threads=1\n" + OPTRAN + """set wr_singlescale
+    e_ctl = ".control\nset num_threads=1\n" + OPTRAN + """set wr_singlescale
 set wr_vecnames
 %(fp)s
 * (1) G_R with the real code lines: chop swept from 0 to vdd, plates held
@@ -753,23 +884,12 @@ alter rha = 1e15
 alter rhb = 1e15
 alter rab = 1e6
 alter iab dc = %(iab).6g
-save v(xip.a) v(xip.b) v(xip.xrep.outp) v(xip.xrep.outn) i(vmpp) i(vmpn) i(vmsp) i(vmsn)
-ac dec 100 10k 100k
-let vp = v(xip.a) - v(xip.b)
-let vs = v(xip.xrep.outp) - v(xip.xrep.outn)
-let ip = (i(vmpp) - i(vmpn))/2
-let is = (i(vmsp) - i(vmsn))/2
-let vp_re = real(vp)
-let vp_im = imag(vp)
-let vs_re = real(vs)
-let vs_im = imag(vs)
-let ip_re = real(ip)
-let ip_im = imag(ip)
-let is_re = real(is)
-let is_im = imag(is)
-wrdata e2.txt vp_re vp_im vs_re vs_im ip_re ip_im is_re is_im
-destroy all
-%(cut)s* (3) comparator: slow DC search of v(a,b) - Vref, -8 mV to +8 mV and back
+%(ac)s* every port free for the DC searches and transients
+alter cbpp = 1e-30
+alter cbpn = 1e-30
+alter cbsp = 1e-30
+alter cbsn = 1e-30
+* (3) comparator: slow DC search of v(a,b) - Vref, -8 mV to +8 mV and back
 alter rab = 1e15
 alter iab dc = 0
 alter rda = 1e4
@@ -785,23 +905,42 @@ tran 0.05u 100u 0 0.1u
 let dd = v(xip.a) - v(xip.b) - v(xip.vrefp) + v(xip.vrefn)
 let vc = v(cmp)
 wrdata e4.txt dd vc
-destroy all
+.endc
+.end
+""" % dict(fp=fp_lines(fp), vdd=vdd, step=vdd / 60, iab=vdd / 24 / 1e6, ac=cap_runs())
+    windows_ctl = ".control\nset num_threads=1\n" + OPTRAN + """set wr_singlescale
+set wr_vecnames
+%(fp)s
+* the plates let go of vcm, every port free
+alter rha = 1e15
+alter rhb = 1e15
+alter cbpp = 1e-30
+alter cbpn = 1e-30
+alter cbsp = 1e-30
+alter cbsn = 1e-30
 * (5) residual: vip and vin tied, one 64-period window, int_rst falls at 20 us
-alter rda = 1e15
-alter rdb = 1e15
 alter rtie = 1
 alter vrmode dc = 1
 alter vcmode dc = 1
 save v(xip.a) v(xip.b) v(int_rst) v(chop)
-tran 0.1u 530u 0 2u
+tran 0.1u 522u 0 1u
 let vab = v(xip.a) - v(xip.b)
 let vr = v(int_rst)
 let vch = v(chop)
-wrdata e5.txt vab vr vch
+wrdata w5.txt vab vr vch
+destroy all
+* (6) the same window on the ladder's step (vip and vin apart again): the window's own gain
+alter rtie = 1e15
+save v(xip.a) v(xip.b) v(int_rst) v(chop)
+tran 0.1u 522u 0 1u
+let vab = v(xip.a) - v(xip.b)
+let vr = v(int_rst)
+let vch = v(chop)
+wrdata w6.txt vab vr vch
 .endc
 .end
-""" % dict(fp=fp_lines(fp), vdd=vdd, step=vdd / 60, iab=vdd / 24 / 1e6, cut=cut)
-    return body
+""" % dict(fp=fp_lines(fp))
+    return body + (windows_ctl if windows else e_ctl)
 
 
 # -------------------------------------------------------------------------------------------
@@ -1019,7 +1158,7 @@ def read_b(d):
 
 def estimate_code(b):
     """The code that the calibration lands near, from deck b with the nominal DAC unit and a
-    nominal 2.6 pF C_R: only where deck e measures its residual and capacitances."""
+    nominal 2.6 pF C_R: only where deck e measures its capacitances, comparator and G directly."""
     target = b["vref"] * 2.6e-12 / (b["vq"] * T_WIN)
     best = 0
     for c in range(64):
@@ -1031,25 +1170,37 @@ def estimate_code(b):
     return best
 
 
+def window_end(d, tag, vdd):
+    """v(a,b) at the capture edge, 64 periods after int_rst falls, in deck w's window tag."""
+    w = read_table(os.path.join(d, tag + ".txt"), ["time", "vab", "vr", "vch"])
+    tf = crossings(w["time"], w["vr"], vdd / 2, False)
+    tc = crossings(w["time"], w["vch"], vdd / 2, True)
+    if len(tf) != 1 or len(tc) != 1:
+        raise MeasureError("%s: int_rst fell %d times, chop rose %d times" % (tag, len(tf), len(tc)))
+    if abs((tc[0] - tf[0]) - T_WIN / 2) > 1e-8:
+        raise MeasureError("%s: chop %.4g s after int_rst, %.4g expected" % (tag, tc[0] - tf[0], T_WIN / 2))
+    return value_at(w["time"], w["vab"], tf[0] + T_WIN)
+
+
 def read_e(d, vdd):
     e1 = read_table(os.path.join(d, "e1.txt"), ["vnb", "vq", "vref", "ia", "ch"])
     if not (abs(e1["ch"][0]) < 1e-6 and abs(e1["ch"][-1] - vdd) < 1e-6 * vdd):
         raise MeasureError("e1: chop sweep from %.4g to %.4g V" % (e1["ch"][0], e1["ch"][-1]))
     g_direct = float(chop_mean_g(e1["ia"][0], e1["ia"][-1], e1["vq"][0]))
     v1_direct = float(e1["vnb"][0])
-    e2 = read_table(os.path.join(d, "e2.txt"), ["frequency", "vp_re", "vp_im", "vs_re", "vs_im",
-                                                "ip_re", "ip_im", "is_re", "is_im"])
-    f = e2["frequency"]
-    vp = e2["vp_re"] + 1j * e2["vp_im"]
-    vs = e2["vs_re"] + 1j * e2["vs_im"]
-    ip = e2["ip_re"] + 1j * e2["ip_im"]
-    is_ = e2["is_re"] + 1j * e2["is_im"]
-    kt, ks, kp = index_of(f, F_CT), index_of(f, F_CS), index_of(f, F_CP)
-    if abs(vp[ks]) > 1e-6 or abs(vs[kp]) > 1e-6:
-        raise MeasureError("e2: held side not at 0 V (%.3g, %.3g)" % (abs(vp[ks]), abs(vs[kp])))
-    c_tot = cap_from_phasors(ip[kt], vp[kt], F_CT)
-    cs = cap_from_phasors(is_[ks], vs[ks], F_CS)
-    cp_direct = cap_from_phasors(ip[kp], vp[kp], F_CP)
+    ph = {}
+    for tag, pa, sa in CAP_RUNS:
+        t = read_table(os.path.join(d, tag + ".txt"), ["frequency", "vp_re", "vp_im", "vs_re",
+                                                       "vs_im", "ip_re", "ip_im", "is_re", "is_im"])
+        if len(t["frequency"]) != 1 or abs(t["frequency"][0] / F_E - 1) > 1e-9:
+            raise MeasureError("%s: frequencies %s, %.10g Hz expected" % (tag, t["frequency"], F_E))
+        ph[tag] = {k: complex(t[k + "_re"][0], t[k + "_im"][0]) for k in ("vp", "vs", "ip", "is")}
+        for port, amp in (("vp", pa), ("vs", sa)):
+            if amp is not None and abs(ph[tag][port] - amp) > 1e-6:
+                raise MeasureError("%s: %s port at %.6g V, %d V expected" % (tag, port[1], abs(ph[tag][port]), amp))
+    c_tot = cap_from_phasors(ph["e2t"]["ip"], ph["e2t"]["vp"], F_E)
+    cs = cap_from_phasors(ph["e2s"]["is"], ph["e2s"]["vs"], F_E)
+    cp_direct = cap_from_phasors(ph["e2p"]["ip"], ph["e2p"]["vp"], F_E)
     cp = c_tot - cs
     e3 = read_table(os.path.join(d, "e3.txt"), ["v-sweep", "dd", "vc"])
     n = len(e3["dd"])
@@ -1058,25 +1209,262 @@ def read_e(d, vdd):
     os_v, hyst = trip_points(e3["dd"][:401], e3["vc"][:401], e3["dd"][400:], e3["vc"][400:], vdd / 2)
     e4 = read_table(os.path.join(d, "e4.txt"), ["time", "dd", "vc"])
     lag = lag_s(e4["time"], e4["dd"], e4["vc"], os_v, vdd / 2)
-    e5 = read_table(os.path.join(d, "e5.txt"), ["time", "vab", "vr", "vch"])
-    tf = crossings(e5["time"], e5["vr"], vdd / 2, False)
-    tc = crossings(e5["time"], e5["vch"], vdd / 2, True)
-    if len(tf) != 1 or len(tc) != 1:
-        raise MeasureError("e5: int_rst fell %d times, chop rose %d times" % (len(tf), len(tc)))
-    if abs((tc[0] - tf[0]) - T_WIN / 2) > 1e-8:
-        raise MeasureError("e5: chop %.4g s after int_rst, %.4g expected" % (tc[0] - tf[0], T_WIN / 2))
-    v_cap = value_at(e5["time"], e5["vab"], tf[0] + T_WIN)
     return dict(g_direct=g_direct, v1_direct=v1_direct, vq=float(e1["vq"][0]),
                 vref=float(e1["vref"][0]), c_tot=c_tot, cs=cs, cp=cp, cp_direct=cp_direct,
-                offset=os_v, hyst=hyst, lag=lag, v_cap=v_cap)
+                offset=os_v, hyst=hyst, lag=lag)
+
+
+def read_w(d, vdd):
+    """Deck w: the window's end at zero input (residual) and on the ladder's step."""
+    return dict(v_cap=window_end(d, "w5", vdd), v_sig=window_end(d, "w6", vdd))
+
+
+def slope_at_zero(v, i, half=2):
+    """dI/dV at V = 0 of a table on a grid holding 0: least-squares line through the 2 half + 1
+    points around it."""
+    v = np.asarray(v, dtype=float)
+    k0 = int(np.argmin(np.abs(v)))
+    if abs(v[k0]) > 1e-9 or k0 < half or k0 + half >= len(v):
+        raise MeasureError("table: no zero point with %d points each side" % half)
+    sl = slice(k0 - half, k0 + half + 1)
+    return float(np.polyfit(v[sl], np.asarray(i, dtype=float)[sl], 1)[0])
+
+
+def path_tables(t, g, tol=PATH_TOL):
+    """The signal path's large-signal currents from deck a's DC sweep (X and OUT held).
+
+    t: columns pvi, pvx, pvo, pix, pio along path_sweep(); g: the .ac holds' G1..G4, gx at the
+    same code. At each point ix = I1(vi) - I2(vo) - IX(vx) and io = I3(vx) - I4(vo) (the input's
+    feed to OUT, tiny, is not kept); each sweep moves one of vi, vx, vo, and the three share the
+    point (0, 0, 0): ix0, io0. Tables on the grid -P_VMAX .. P_VMAX:
+        I1(v) = ix(vin sweep)   I2(v) = ix0 - ix(vo sweep)   IX(v) = ix0 - ix(vx sweep)
+        I3(v) = io(vx sweep)    I4(v) = io0 - io(vo sweep)
+    Each table's part beyond its zero value is scaled so that its slope at zero is the .ac's G
+    (both are the same small signal at DC and 0.1 Hz; they must agree within tol). The holds must
+    be what the sweep asked for (0.1 mV), the return half of each sweep must retrace the rise
+    (no hysteresis: 1 % of the table's span) and I1..I4 must rise with v.
+    Returns grid, tables {i1..i4, ix}, the DC/AC slope ratios, ix0, io0."""
+    vin, vx, vo, rise = path_sweep()
+    n = len(vin)
+    for k in ("pvi", "pvx", "pvo", "pix", "pio"):
+        if len(t[k]) != n:
+            raise MeasureError("path sweep: %d points, %d expected" % (len(t[k]), n))
+    err = max(np.max(np.abs(t["pvx"] - np.array(vx))), np.max(np.abs(t["pvo"] - np.array(vo))))
+    if err > 1e-4:
+        raise MeasureError("path sweep: X/OUT holds off by %.3g V" % err)
+    err = np.max(np.abs(t["pvi"] - np.array(vin)))
+    if err > 1e-4:
+        raise MeasureError("path sweep: input off its drive by %.3g V" % err)
+    grid = np.array(vin[rise["vin"][0]:rise["vin"][1]])
+    if len(grid) != P_NVD or abs(grid[0] + P_VMAX) > 1e-12 or abs(grid[-1] - P_VMAX) > 1e-12:
+        raise MeasureError("path sweep: grid of %d points from %.4g" % (len(grid), grid[0]))
+    ix0, io0 = float(t["pix"][0]), float(t["pio"][0])
+    for name, (a, b) in rise.items():
+        for col in ("pix", "pio"):
+            # the sweep starts and ends at (0, 0, 0): the same point each time
+            span = max(np.ptp(t["pix"]), np.ptp(t["pio"]))
+            z0, z1 = t[col][a - int(round(P_VMAX / P_STEP))], t[col][b - 1 + int(round(P_VMAX / P_STEP))]
+            if abs(z0 - (ix0 if col == "pix" else io0)) > 0.01 * span or abs(z1 - z0) > 0.01 * span:
+                raise MeasureError("path sweep (%s): the zero point moved (%s)" % (name, col))
+    def cut(name, col):
+        a, b = rise[name]
+        return np.array(t[col][a:b], dtype=float)
+    def retrace(name, col):
+        a, b = rise[name]
+        m = int(round(P_VMAX / P_STEP))
+        down = np.array(t[col][b:b + m], dtype=float)           # +P_VMAX - P_STEP .. 0
+        up = np.array(t[col][a:b], dtype=float)[-2:-m - 2:-1]  # the same voltages on the rise
+        span = np.ptp(np.array(t[col][a:b], dtype=float))
+        if span > 0 and np.max(np.abs(down - up)) > 0.01 * span:
+            raise MeasureError("path sweep (%s): %s does not retrace (hysteresis %.3g of span)"
+                               % (name, col, np.max(np.abs(down - up)) / span))
+    for name in rise:
+        for col in ("pix", "pio"):
+            retrace(name, col)
+    raw = dict(i1=cut("vin", "pix"), i2=ix0 - cut("vo", "pix"), ix=ix0 - cut("vx", "pix"),
+               i3=cut("vx", "pio"), i4=io0 - cut("vo", "pio"))
+    tabs, ratio = {}, {}
+    for k, gk in (("i1", "g1"), ("i2", "g2"), ("i3", "g3"), ("i4", "g4"), ("ix", "gx")):
+        s = slope_at_zero(grid, raw[k])
+        ratio[k] = s / g[gk]
+        if k != "ix" and not abs(ratio[k] - 1) <= tol:
+            raise MeasureError("path: %s's DC slope %.4g nS against the .ac's %.4g nS"
+                               % (k, 1e9 * s, 1e9 * g[gk]))
+        if k != "ix" and np.any(np.diff(raw[k]) <= 0):
+            raise MeasureError("path: %s does not rise with its input" % k)
+        z = raw[k][int(np.argmin(np.abs(grid)))]
+        tabs[k] = z + (raw[k] - z) * (g[gk] / s if s != 0 else 1.0)
+    if not abs(ratio["ix"] - 1) <= max(tol, 0.5):
+        raise MeasureError("path: X's own conductance %.4g nS at DC against %.4g nS at 0.1 Hz"
+                           % (1e9 * ratio["ix"] * g["gx"], 1e9 * g["gx"]))
+    return grid, tabs, ratio, ix0, io0
+
+
+def zero_of(grid, i):
+    """v where a rising table i(v) crosses 0 (linear between points); it must, inside the grid."""
+    x = crossings(grid, i, 0.0, True)
+    if len(x) != 1:
+        raise MeasureError("table crosses zero %d times" % len(x))
+    return x[0]
+
+
+def noise_basis(f, g, c1, c2):
+    """|Vout / iX|^2 and |Vout / iO|^2 at f for the biquad's small-signal G and C (see
+    model/laoris_model.sv, laoris_filter)."""
+    w = 2 * math.pi * np.asarray(f, dtype=float)
+    zx = 1j * w * c1 + g["gx"]
+    d = zx * (1j * w * c2 + g["g4"]) + g["g2"] * g["g3"]
+    return np.abs(g["g3"] / d) ** 2, np.abs(zx / d) ** 2
+
+
+def fit_noise(f, s_out, g, c1, c2):
+    """White and 1/f current densities into X and OUT, all >= 0, whose output density best fits
+    ngspice's onoise^2 (relative least squares over the sweep):
+        S_out = |Hx|^2 (SX_W + SX_F / f) + |Ho|^2 (SO_W + SO_F / f).
+    Every subset of the four terms is solved and the best with no negative term is kept.
+    Returns (sx_w, sx_f, so_w, so_f), the worst error in dB."""
+    f = np.asarray(f, dtype=float)
+    s_out = np.asarray(s_out, dtype=float)
+    if len(f) < 8 or np.any(s_out <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("noise: %d points, or a density not positive" % len(f))
+    hx, ho = noise_basis(f, g, c1, c2)
+    basis = np.column_stack([hx, hx / f, ho, ho / f]) / s_out[:, None]
+    best = None
+    for mask in range(1, 16):
+        cols = [k for k in range(4) if mask >> k & 1]
+        sol, *_ = np.linalg.lstsq(basis[:, cols], np.ones(len(f)), rcond=None)
+        if np.any(sol < 0):
+            continue
+        c = np.zeros(4)
+        c[cols] = sol
+        r = float(np.sum((basis @ c - 1) ** 2))
+        if best is None or r < best[0]:
+            best = (r, c)
+    if best is None:
+        raise MeasureError("noise: no fit with non-negative terms")
+    c = best[1]
+    fit = (hx * (c[0] + c[1] / f) + ho * (c[2] + c[3] / f))
+    worst_db = float(np.max(np.abs(10 * np.log10(fit / s_out))))
+    return tuple(float(x) for x in c), worst_db
+
+
+def band_rms(f, s, band=NOISE_BAND):
+    """sqrt of the integral of a one-sided density s (V^2/Hz) over band (trapezoids on the sweep's
+    points; the band's ends must be sweep points)."""
+    f = np.asarray(f, dtype=float)
+    s = np.asarray(s, dtype=float)
+    k0, k1 = index_of(f, band[0]), index_of(f, band[1])
+    if k1 - k0 < 2:
+        raise MeasureError("band: %d points" % (k1 - k0 + 1))
+    return math.sqrt(float(np.sum((s[k0 + 1:k1 + 1] + s[k0:k1]) / 2 * np.diff(f[k0:k1 + 1]))))
+
+
+def record_band_rms(v, fs, band=NOISE_BAND):
+    """rms over band of a record of interval means at fs (Hann window, mean and slope removed;
+    the mean over each interval's sinc^2 is divided out)."""
+    v = np.asarray(v, dtype=float)
+    n = len(v)
+    if n < 16 or not np.all(np.isfinite(v)):
+        raise MeasureError("noise record: %d samples, or not finite" % n)
+    k = np.arange(n)
+    v = v - np.polyval(np.polyfit(k, v, 1), k)
+    win = np.hanning(n)
+    spec = np.fft.rfft(v * win)
+    f = np.fft.rfftfreq(n, 1.0 / fs)
+    psd = 2 * np.abs(spec) ** 2 / (fs * np.sum(win ** 2))      # one-sided, V^2/Hz
+    psd /= np.maximum(np.sinc(f / fs) ** 2, 1e-12)
+    sel = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(sel) < 10:
+        raise MeasureError("noise record: too short for the band")
+    return math.sqrt(float(np.sum(psd[sel]) * (f[1] - f[0])))
+
+
+def read_path(d, code, g, c1, c2):
+    """Deck a's (or p's) signal path at code: tables, offsets, noise fit, ngspice's noise."""
+    t = read_table(os.path.join(d, "p_dc_c%d.txt" % code), ["pvi", "pvx", "pvo", "pix", "pio"])
+    grid, tabs, ratio, ix0, io0 = path_tables(t, g)
+    nz = read_table(os.path.join(d, "p_noise_c%d.txt" % code), ["frequency", "pon", "pin"])
+    s_out = nz["pon"] ** 2
+    fitc, fit_db = fit_noise(nz["frequency"], s_out, g, c1, c2)
+    return dict(code=code, grid=grid, tabs=tabs, ratio=ratio, ix0=ix0, io0=io0,
+                x_offset=zero_of(grid, tabs["i1"]), out_offset=zero_of(grid, tabs["i3"]),
+                noise=fitc, noise_fit_db=fit_db, f=nz["frequency"], s_out=s_out,
+                out_rms=band_rms(nz["frequency"], s_out),
+                in_rms=band_rms(nz["frequency"], nz["pin"] ** 2))
+
+
+def path_params(pa):
+    """The signal path's lines of laoris_model_params.svh."""
+    s = "  // ---- signal path at code SP_CODE: deck a's DC sweep (X, OUT held) and .noise ----\n"
+    s += "  localparam integer SP_CODE = %d;\n" % pa["code"]
+    s += "  localparam real VD0 = %.10e;     // table grid: VD0 + k VDS, V\n" % pa["grid"][0]
+    s += "  localparam real VDS = %.10e;\n" % (pa["grid"][1] - pa["grid"][0])
+    s += "  localparam integer NVD = %d;\n" % len(pa["grid"])
+    names = (("sx_w", "SX_W", "white noise current density into X, A^2/Hz"),
+             ("sx_f", "SX_F", "1/f noise into X: SX_F / f, A^2"),
+             ("so_w", "SO_W", "white noise current density into OUT, A^2/Hz"),
+             ("so_f", "SO_F", "1/f noise into OUT: SO_F / f, A^2"))
+    for k, (_, n, what) in enumerate(names):
+        s += "  localparam real %s = %.10e;  // %s\n" % (n, pa["noise"][k], what)
+    for k, what in (("i1", "I1(Vin) into X, with X's offset current, A"),
+                    ("i2", "I2(Vout) out of X, A"), ("i3", "I3(X) into OUT, with OUT's offset current, A"),
+                    ("i4", "I4(Vout) out of OUT, with OUT's own conductance, A"),
+                    ("ix", "IX(X): X's own conductance's current, A")):
+        s += "  // %s\n  function automatic real t_%s(input integer k);\n    case (k)\n" % (what, k)
+        for j, v in enumerate(pa["tabs"][k]):
+            s += "      %d: t_%s = %.10e;\n" % (j, k, v)
+        s += "      default: t_%s = 0.0;\n    endcase\n  endfunction\n" % k
+    return s
+
+
+def run_record(d, tag, rec_in, rec_out, noise, avg, seed=1):
+    """laoris_record_run on the parameters in d: rec_in through the signal path to rec_out.
+    Returns the log text."""
+    vvp = os.path.join(d, "laoris_record.vvp")
+    log = os.path.join(d, "model_icarus_%s.log" % tag)
+    cmd = ["iverilog", "-g2012", "-I", d, "-s", "laoris_record_run", "-o", vvp,
+           os.path.join(ROOT, "model", "laoris_model.sv")]
+    r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=TIMEOUT_S["model"])
+    out = r.stdout + r.stderr
+    if r.returncode != 0 or out.strip():
+        with open(log, "w") as f:
+            f.write(out)
+        raise MeasureError("iverilog (record): exit %d: %s" % (r.returncode, out.strip()[:300]))
+    r = subprocess.run(["vvp", "-n", vvp, "+in=%s" % rec_in, "+out=%s" % rec_out,
+                        "+noise=%d" % noise, "+avg=%d" % avg, "+seed=%d" % seed], cwd=d,
+                       capture_output=True, text=True, timeout=4 * TIMEOUT_S["model"])
+    out = r.stdout + r.stderr
+    with open(log, "w") as f:
+        f.write(out)
+    if r.returncode != 0 or re.search(r"\berror\b|fatal", out, re.I):
+        raise MeasureError("record run %s: exit %d (see %s)" % (tag, r.returncode, log))
+    return out
+
+
+def model_noise_uvrms(d):
+    """The model's output noise over NOISE_BAND: a NOISE_REC_S record at zero input, noise on,
+    fixed seed, read back as interval means at NOISE_FS."""
+    n = int(round(NOISE_REC_S * NOISE_FS))
+    rec = os.path.join(d, "noise_in.txt")
+    with open(rec, "w") as f:
+        for k in range(n + 1):
+            f.write("%.9e 0\n" % (k / NOISE_FS))
+    out = run_record(d, "noise", rec, os.path.join(d, "noise_out.txt"), 1, 1)
+    if echoed(out, "samples") != n + 1:
+        raise MeasureError("noise record: %d samples, %d written" % (echoed(out, "samples"), n + 1))
+    t = np.loadtxt(os.path.join(d, "noise_out.txt"))
+    if t.shape != (n + 1, 2):
+        raise MeasureError("noise record: shape %s" % (t.shape,))
+    return 1e6 * record_band_rms(t[1:, 1], NOISE_FS), echoed(out, "vout_dc_zero_in_mv")
 
 
 # -------------------------------------------------------------------------------------------
 # the model
 # -------------------------------------------------------------------------------------------
-def write_params(path, p, a, g_r):
+def write_params(path, p, a, g_r, path_lines=""):
     """The model's parameters. g_r at every code; the filter's G only at the codes in a (deck a's
-    codes; none before deck a has run): has_g(c) says which, and the other codes read 0."""
+    codes; none before deck a has run): has_g(c) says which, and the other codes read 0.
+    path_lines: the signal path's (path_params), once deck a has measured it."""
     def table(name, vals, what, fmt="%.10e"):
         s = "  // %s\n  function automatic real %s(input logic [5:0] c);\n    case (c)\n" % (what, name)
         for c in sorted(vals):
@@ -1094,6 +1482,7 @@ def write_params(path, p, a, g_r):
     s += "  localparam real VOS = %.10e;     // comparator offset, V\n" % p["offset"]
     s += "  localparam real LAG = %.10e;     // comparator lag on 0.2 mV/us, s\n" % p["lag"]
     s += "  localparam real RESID = %.10e;   // v(a,b) at capture with zero input, / VREF\n" % p["resid"]
+    s += "  localparam real K_WIN = %.10e;  // the window's signal over G_R VQ T / C_R_eff\n" % p["k_win"]
     s += table("g_r", dict(enumerate(g_r)), "replica's chopped mean G at VQ, cal_en = 1, S")
     s += "  // the codes at which the filter was measured (deck a)\n"
     s += "  function automatic logic has_g(input logic [5:0] c);\n    case (c)\n"
@@ -1104,6 +1493,7 @@ def write_params(path, p, a, g_r):
     s += table("g3", {c: a[c]["g3"] for c in a}, "G3 = G3a + G3b, S")
     s += table("g4", {c: a[c]["g4"] for c in a}, "G4 = G4a + G4b with OUT's own conductance, S")
     s += table("gx", {c: a[c]["gx"] for c in a}, "X's own conductance, S")
+    s += path_lines
     with open(path, "w") as f:
         f.write(s)
 
@@ -1171,15 +1561,36 @@ def main():
         if abs(st["map_err"]) > 0.3:
             raise MeasureError("replica G through nbias %.3f %% off the direct measurement at code %d"
                                % (st["map_err"], ce))
+        # first run: DC G and .ac capacitances alone (no window terms yet): the code c1 where
+        # deck w measures the window; deck a runs at c1 and its neighbours meanwhile
         st["p"] = dict(what=what, vq=b["vq"], vref=b["vref"], cp=e["cp"], cs=e["cs"],
-                       offset=e["offset"], lag=e["lag"], resid=e["v_cap"] / b["vref"],
+                       offset=e["offset"], lag=e["lag"], resid=0.0, k_win=1.0,
                        c1=0.0, c2=0.0)     # C1, C2 do not enter the calibration: not yet read
+        write_params(params, st["p"], {}, st["g_r"])
+        c1, _, _ = run_model(d, "calibration_dc", False)
+        st["c_win"] = c1
+        st["a_codes"] = sorted(set([max(c1 - 1, 0), c1, min(c1 + 1, 63)]) - {CAP_CODE})
+        first = [c1] if c1 != CAP_CODE else []
+        return [Deck(d, "w", assemble("Laoris model, deck w: the replica's window at code %d, at zero "
+                                      "input and on the ladder's step" % c1, header, cells,
+                                      deck_e(c1, vdd, fp, windows=True), vdd))] + \
+            [deck_at(c, False) for c in first + [c for c in st["a_codes"] if c != c1]]
+
+    def windows():
+        """Deck w read: the residual and the window's gain K_WIN at c1; the model's calibration
+        with them gives its code (deck a is added there if c1's neighbours missed it)."""
+        b, e, w, cw = st["b"], st["e"], st["w"], st["c_win"]
+        k_win = (w["v_sig"] - w["v_cap"]) / (st["g_r"][cw] * b["vq"] * T_WIN / c_r_eff(e["cp"], e["cs"]))
+        if not 0.9 < k_win < 1.1:
+            raise MeasureError("window gain %.4g at code %d: outside 0.9..1.1" % (k_win, cw))
+        st["p"].update(resid=w["v_cap"] / b["vref"], k_win=k_win)
         write_params(params, st["p"], {}, st["g_r"])
         code, _, _ = run_model(d, "calibration", False)
         st["code"] = code
-        st["a_codes"] = sorted(set([max(code - 1, 0), code, min(code + 1, 63)]) - {CAP_CODE})
-        first = [code] if code != CAP_CODE else []
-        return [deck_at(c, False) for c in first + [c for c in st["a_codes"] if c != code]]
+        if code in st["a_codes"] or code == CAP_CODE:
+            return []
+        st["a_codes"] = sorted(set(st["a_codes"]) | {code})
+        return [deck_at(code, False)]
 
     def after(dk):
         if dk.tag == "b":
@@ -1190,8 +1601,11 @@ def main():
             return [Deck(d, "s", assemble("Laoris model, deck s: the current into nbias at every code, "
                                           "nbias held", header, cells, deck_s(vdd, fp, st["holds"]), vdd)),
                     Deck(d, "e", assemble("Laoris model, deck e: replica, capacitances, comparator "
-                                          "and residual at code %d" % st["c_est"], header, cells,
+                                          "at code %d" % st["c_est"], header, cells,
                                           deck_e(st["c_est"], vdd, fp), vdd))]
+        if dk.tag == "w":
+            st["w"] = read_w(d, vdd)
+            return windows()
         if dk.tag == "e":
             st["e"] = read_e(d, vdd)
         if dk.tag == "s":
@@ -1257,7 +1671,8 @@ def main():
     print("cmp_hyst_mv = %.5g" % (1e3 * e["hyst"]))
     print("cmp_lag_us = %.5g" % (1e6 * e["lag"]))
     print("residual_pct = %.5g" % (100 * st["p"]["resid"]))
-    print("residual_code = %d" % st["c_est"])
+    print("window_code = %d" % st["c_win"])
+    print("window_gain_pct = %.4g" % (100 * (st["p"]["k_win"] - 1)))
     print("vref_mv = %.6g" % (1e3 * b["vref"]))
     print("vq_mv = %.6g" % (1e3 * b["vq"]))
     print("half_unit_na = %.5g" % (1e9 * i_h[code]))

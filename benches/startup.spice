@@ -22,7 +22,7 @@ Biref iref 0 i = 100n*min(1, v(vdd)/vdd)*(1 - exp(-max(v(iref), 0)/25m))   ; the
 *     An ideal 100 nA sink from t = 0 drags iref below ground while vdd is off and stalls the
 *     time step at ss_cold (vdd 0.59 V, 10.9 us).
 Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
-Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done laoris_sar t_rst=0.1m t_rlo=0.6m
+Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done err laoris_sar t_rst=0.1m t_rlo=0.6m
 +     t_rhi=0.7m
 Vcms  cms 0 pwl(0 0 20u {vdd/2})        ; the preamplifier's output CM follows the supply
 Rsp   cms inp 10k

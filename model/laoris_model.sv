@@ -33,7 +33,7 @@ module laoris_model (
 
   // ---- replica --------------------------------------------------------------------------
   // The cell integrates VQ onto the plates (CP) and its own output side (CS) together:
-  //     (CP + CS) dv/dt = G_R(code) VQ + I_RES
+  //     (CP + CS) dv/dt = G_R(code) VQ + I_RES           (with K_WIN below)
   // G_R is the mean over the chopped window, (I(+VQ) - I(-VQ)) / (2 VQ): the cell's offset
   // current cancels between the halves. At the chop swap the cell side, holding +v, meets the
   // plates at -v (rule 2):
@@ -42,6 +42,11 @@ module laoris_model (
   // C_R_eff = (CP + CS)^2 / CP ~ CP + 2 CS. I_RES is the residual at zero input (leakage into
   // the plates, charge injection), a constant current that ends the window at RESID VREF:
   //     I_RES = RESID VREF C_R_eff / T
+  // K_WIN is the window's own gain on its signal: the transistor window at one code ends at
+  // K_WIN G_R VQ T / C_R_eff + RESID VREF (the ramp moves the cell's outputs, and the
+  // comparator loads the plates, which no DC or small-signal point shows); the model scales
+  // G_R by it at every code:
+  //     (CP + CS) dv/dt = K_WIN G_R(code) VQ + I_RES
   // int_rst shorts the plates and the cell's outputs: v = 0.
   localparam real CR_EFF = (CP + CS) * (CP + CS) / CP;
   localparam real I_RES = RESID * VREF * CR_EFF / T_WIN;
@@ -59,7 +64,7 @@ module laoris_model (
 
   always #(DT * 1.0e9) begin
     if (!cal_en || int_rst) v = 0.0;
-    else v = v + (g_r(code) * VQ + I_RES) * DT / (CP + CS);
+    else v = v + (K_WIN * g_r(code) * VQ + I_RES) * DT / (CP + CS);
     above = (v - VREF) > VOS;
   end
 
@@ -116,11 +121,15 @@ module laoris_model_run;
       .clk(clk),
       .rst_n(rst_n),
       .cmp(cmp),
+      .recal(1'b0),
+      .ovr_en(1'b0),
+      .ovr_code(6'd0),
       .code(code),
       .cal_en(cal_en),
       .int_rst(int_rst),
       .chop(chop),
-      .done(done)
+      .done(done),
+      .err()
   );
 
   laoris_model m (
@@ -158,6 +167,236 @@ module laoris_model_run;
         $display("error: done did not rise within 600 clock periods");
       end
     join_any
+    $finish;
+  end
+
+endmodule
+
+
+// laoris_filter: the biquad's signal path in the time domain, at the one code SP_CODE whose
+// large-signal currents and noise the parameters hold (deck a of benches/model.py at the model's
+// code: DC sweeps with X and OUT held, and .noise). Vin, X and Vout are differential voltages; the
+// step task advances the state by DT.
+//     C1 dX/dt    = I1(Vin) - I2(Vout) - IX(X) + nX(t)
+//     C2 dVout/dt = I3(X)   - I4(Vout)         + nO(t)
+// I1..I4 are the cells' differential output currents against their differential input (G1 on
+// Vin, G2 on Vout into X; G3 on X, G4 with OUT's own conductance on Vout into OUT), IX is X's own
+// conductance, each a table on VD0 + k VDS (k = 0 .. NVD-1), linear between points and along the
+// end segment beyond them. The two cells on a node share one output and one CMFB, so only their
+// sum at zero input is seen: I1 and I3 carry their node's offset current (I1(0) = ix(0, 0, 0),
+// I3(0) = io(0, 0, 0)), and I2(0) = I4(0) = IX(0) = 0. Each table's slope at zero equals the
+// small-signal G1..G4, gX of the parameters (the bench scales the DC sweep's odd part to the .ac
+// holds' G and checks that they agreed).
+// Noise (noise_on = 1): currents into X and OUT, each white plus 1/f,
+//     S_X(f) = SX_W + SX_F / f,   S_O(f) = SO_W + SO_F / f   (A^2/Hz, one-sided)
+// fitted by the bench to ngspice's output density with |Vout/iX| = G3 / |D| and
+// |Vout/iO| = |j w C1 + gX| / |D|, D = (j w C1 + gX)(j w C2 + G4) + G2 G3. The white part is one
+// normal sample a step, variance S_W / (2 DT). The 1/f part is the sum of NSEC first-order
+// (Ornstein-Uhlenbeck) sections at F_SEC(k) = 0.02 Hz x sqrt(10)^k, each of variance
+// S_F ln(10) / M (M = 2 sections a decade): sum_k (2 v / (pi f_k)) / (1 + (f / f_k)^2) = S_F / f
+// between the ends, and each section steps exactly,
+//     y <- a y + sqrt(v (1 - a^2)) n,   a = exp(-2 pi f_k DT),   n ~ N(0, 1) ($dist_normal, seed SEED).
+// Integration: Heun's method (second order), the input linear over the step, the noise held.
+module laoris_filter #(
+    parameter real    DT   = 10.0e-6,
+    parameter integer SEED = 1
+);
+
+  `include "laoris_model_params.svh"
+
+  localparam real PI = 3.14159265358979;
+  localparam integer NSEC = 13;
+  localparam real M_SEC = 2.0;
+
+  real x, vout;  // V(X), V(OUT), differential
+  logic noise_on;
+  integer seed;
+  real nx, no;  // this step's noise currents into X and OUT, A
+  real yx[0:NSEC-1], yo[0:NSEC-1];
+  real a_sec[0:NSEC-1], sx_sec, so_sec;
+
+  initial begin
+    x = 0.0;
+    vout = 0.0;
+    noise_on = 1'b0;
+    seed = SEED;
+    nx = 0.0;
+    no = 0.0;
+    sx_sec = $sqrt(SX_F * $ln(10.0) / M_SEC);
+    so_sec = $sqrt(SO_F * $ln(10.0) / M_SEC);
+    for (int k = 0; k < NSEC; k++) begin
+      a_sec[k] = $exp(-2.0 * PI * f_sec(k) * DT);
+      yx[k] = sx_sec * normal();  // each section starts in its steady state
+      yo[k] = so_sec * normal();
+    end
+  end
+
+  function automatic real f_sec(input integer k);
+    f_sec = 0.02 * (10.0 ** (k / M_SEC));
+  endfunction
+
+  function automatic real normal();
+    normal = $dist_normal(seed, 0, 1000000) / 1.0e6;
+  endfunction
+
+  // the tables: 1 = I1, 2 = I2, 3 = I3, 4 = I4, 5 = IX
+  function automatic real tab(input integer which, input integer k);
+    case (which)
+      1: tab = t_i1(k);
+      2: tab = t_i2(k);
+      3: tab = t_i3(k);
+      4: tab = t_i4(k);
+      default: tab = t_ix(k);
+    endcase
+  endfunction
+
+  function automatic real lut(input integer which, input real v);
+    real u;
+    integer k;
+    u = (v - VD0) / VDS;
+    k = $floor(u);
+    if (k < 0) k = 0;
+    if (k > NVD - 2) k = NVD - 2;
+    lut = tab(which, k) + (tab(which, k + 1) - tab(which, k)) * (u - k);
+  endfunction
+
+  function automatic real dxdt(input real vin, input real xv, input real ov);
+    dxdt = (lut(1, vin) - lut(2, ov) - lut(5, xv) + nx) / C1;
+  endfunction
+
+  function automatic real dodt(input real xv, input real ov);
+    dodt = (lut(3, xv) - lut(4, ov) + no) / C2;
+  endfunction
+
+  // one step of DT with the input going from vin0 to vin1
+  task automatic step(input real vin0, input real vin1);
+    real kx1, ko1, kx2, ko2;
+    if (noise_on) begin
+      nx = $sqrt(SX_W / (2.0 * DT)) * normal();
+      no = $sqrt(SO_W / (2.0 * DT)) * normal();
+      for (int k = 0; k < NSEC; k++) begin
+        yx[k] = a_sec[k] * yx[k] + sx_sec * $sqrt(1.0 - a_sec[k] * a_sec[k]) * normal();
+        yo[k] = a_sec[k] * yo[k] + so_sec * $sqrt(1.0 - a_sec[k] * a_sec[k]) * normal();
+        nx = nx + yx[k];
+        no = no + yo[k];
+      end
+    end else begin
+      nx = 0.0;
+      no = 0.0;
+    end
+    kx1 = dxdt(vin0, x, vout);
+    ko1 = dodt(x, vout);
+    kx2 = dxdt(vin1, x + DT * kx1, vout + DT * ko1);
+    ko2 = dodt(x + DT * kx1, vout + DT * ko1);
+    x = x + DT * (kx1 + kx2) / 2.0;
+    vout = vout + DT * (ko1 + ko2) / 2.0;
+  endtask
+
+  // the DC state at Vin = vin (no noise): the state equations relaxed to rest
+  task automatic settle(input real vin);
+    repeat (integer'(20.0 * (C1 + C2) / (g2(SP_CODE) + g4(SP_CODE)) / DT)) step(vin, vin);
+  endtask
+
+endmodule
+
+
+// laoris_record_run: a record through laoris_filter. The input file holds one "t vin" pair a line
+// (s, V differential; equal steps); the output file gets "t vout" at the same instants (or, with
+// +avg=1, the mean of vout over the interval ending there, for noise records). The filter starts
+// at its DC state for the record's first value (offsets included). +noise=1 adds the noise
+// currents. Prints the number of samples (samples = N) and the DC output at zero input.
+//
+//   iverilog -g2012 -I DIR -s laoris_record_run -o r.vvp model/laoris_model.sv
+//   vvp -n r.vvp +in=REC +out=OUT [+noise=1] [+avg=1] [+seed=N]
+module laoris_record_run;
+
+  localparam real DT = 10.0e-6;
+
+  laoris_filter #(.DT(DT)) f ();
+
+  string fin, fout;
+  integer fi, fo, n, rc, noise, avg, seed, sub;
+  real t0, v0, t1, v1, h, acc;
+
+  initial begin
+    if (!$value$plusargs("in=%s", fin) || !$value$plusargs("out=%s", fout)) begin
+      $display("error: +in=FILE and +out=FILE are required");
+      $finish;
+    end
+    if (!$value$plusargs("noise=%d", noise)) noise = 0;
+    if (!$value$plusargs("avg=%d", avg)) avg = 0;
+    if ($value$plusargs("seed=%d", seed)) f.seed = seed;
+    fi = $fopen(fin, "r");
+    fo = $fopen(fout, "w");
+    if (fi == 0 || fo == 0) begin
+      $display("error: cannot open %s or %s", fin, fout);
+      $finish;
+    end
+    f.settle(0.0);
+    $display("vout_dc_zero_in_mv = %.6g", f.vout * 1.0e3);
+    rc = $fscanf(fi, "%f %f\n", t0, v0);
+    if (rc != 2) begin
+      $display("error: %s: no first sample", fin);
+      $finish;
+    end
+    f.settle(v0);
+    f.noise_on = (noise != 0);
+    $fwrite(fo, "%.9e %.9e\n", t0, f.vout);
+    n = 1;
+    while (!$feof(fi)) begin
+      rc = $fscanf(fi, "%f %f\n", t1, v1);
+      if (rc != 2) begin
+        $display("error: %s: line %0d unreadable", fin, n + 1);
+        $finish;
+      end
+      // the interval in sub-steps of at most DT, the input linear across it
+      sub = $ceil((t1 - t0) / DT - 1.0e-6);
+      if (sub < 1) begin
+        $display("error: %s: time does not rise at line %0d", fin, n + 1);
+        $finish;
+      end
+      h = (t1 - t0) / sub;
+      if (h < DT * (1.0 - 1.0e-9) || h > DT * (1.0 + 1.0e-9)) begin
+        $display("error: %s: sample step %.6g s is not a multiple of %.6g s", fin, t1 - t0, DT);
+        $finish;
+      end
+      acc = 0.0;
+      for (int k = 0; k < sub; k++) begin
+        f.step(v0 + (v1 - v0) * k / sub, v0 + (v1 - v0) * (k + 1) / sub);
+        acc = acc + f.vout;
+      end
+      $fwrite(fo, "%.9e %.9e\n", t1, avg ? acc / sub : f.vout);
+      t0 = t1;
+      v0 = v1;
+      n = n + 1;
+    end
+    $fclose(fi);
+    $fclose(fo);
+    $display("samples = %0d", n);
+    $finish;
+  end
+
+endmodule
+
+
+// laoris_sweep_run: the biquad's cutoff (laoris_model's) at every code whose filter G the
+// parameters hold: one "sweep code=C fc_hz=F" line a code.
+//
+//   iverilog -g2012 -I DIR -s laoris_sweep_run -o s.vvp model/laoris_model.sv
+module laoris_sweep_run;
+
+  logic cmp;
+  laoris_model m (
+      .code(6'd0),
+      .cal_en(1'b0),
+      .int_rst(1'b1),
+      .chop(1'b0),
+      .cmp(cmp)
+  );
+
+  initial begin
+    for (int c = 0; c < 64; c++)
+      if (m.has_g(c)) $display("sweep code=%0d fc_hz=%.9g", c, m.cutoff(c));
     $finish;
   end
 

@@ -1,6 +1,6 @@
 Laoris calibrated, step 1: the whole circuit calibrates itself (4 ms, no tone)
 * The same circuit as benches/calibration.spice, inputs at their common mode; at 4 ms (done is
-* due at 3.63 ms) it prints done and the six code lines for calibrated.py.
+* due at 3.65 ms) it prints done and the six code lines for calibrated.py.
 .include circuits/filter.spice
 .include circuits/replica.spice
 .include circuits/laoris.spice
@@ -12,7 +12,7 @@ Biref iref 0 i = iref_na*1e-9*min(1, v(vdd)/vdd)*(1 - exp(-max(v(iref), 0)/25m))
 *     0.03 % once its output has 0.2 V and nothing below 0 V. An ideal sink from t = 0 drags iref
 *     below ground while vdd is off and stalls the time step at ss_cold (vdd 0.59 V, 10.9 us).
 Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
-Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done laoris_sar t_rst=0.1m
+Xsar  vdd 0 cmp b5 b4 b3 b2 b1 b0 cal_en int_rst chop done err laoris_sar t_rst=0.1m
 Vcms  cms 0 pwl(0 0 20u {vdd/2})                     ; the preamplifier at rest: CM vdd/2 behind 10 kOhm a side
 Rsp   cms inp 10k
 Rsn   cms inn 10k

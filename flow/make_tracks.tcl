@@ -1,0 +1,8 @@
+# laoris_cal: routing tracks on the standard cells' own grid (ORFS's MAKE_TRACKS). The platform's tracks
+# miss it; the cells' pins sit on a 0.48 um pitch across (the site's width) and 0.42 um up (a ninth of
+# the row), so Metal1 to Metal5 take those pitches both ways. The top metals keep the platform's.
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0
