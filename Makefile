@@ -9,6 +9,11 @@
 #   make crossings             the calibrated bench at process x supply x temperature x passives
 #                              and iref +-20 % (docs/crossings.md)
 #   make model-bench           the model bench (benches/model.toml, not in sign-off yet) at tt
+#   make model-records         the model bench at tt, ss_cold and ff_hot, then an ECG-like record
+#                              through the model's signal path and the cutoff at every code
+#                              (docs/model-records.md, docs/model-records.png; about 1 h, 2 cores)
+#   make no-clock              the whole circuit with the SAR never clocked: code 32, gain at 150 Hz
+#                              at tt, ss_cold and ff_hot (benches/no_clock.toml)
 #   make mismatch-transistor   the calibrated bench and the model bench on the same 20 seeds at tt
 #                              (docs/mismatch-transistor.md)
 SHELL := /bin/bash
@@ -53,6 +58,20 @@ crossings: rtl
 model-bench: rtl layout
 	signoff sim benches/model.toml model --corner tt --samples 0
 
+MODEL_RECORDS := build/model-records
+
+model-records: rtl layout
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
+	for c in tt ss_cold ff_hot; do \
+	  LAORIS_MODEL_JOBS=2 signoff sim benches/model.toml model --corner $$c --samples 0 \
+	    --out $(MODEL_RECORDS)/$$c || echo "model-records: the model bench failed at $$c"; \
+	done
+	$(PYTHON) benches/model_records.py $(foreach c,tt ss_cold ff_hot,$(c)=$(MODEL_RECORDS)/$(c)/spec/model/$(c)) \
+	  --work $(MODEL_RECORDS)/work
+
+no-clock: rtl layout
+	signoff sim benches/no_clock.toml no_clock --corner tt,ss_cold,ff_hot --out build/signoff/no_clock
+
 mismatch-transistor: rtl layout
 	$(PYTHON) benches/mismatch_compare.py --samples 20
 
@@ -69,4 +88,4 @@ flow:
 clean:
 	rm -rf build
 
-.PHONY: all rtl synth-check unit test demo logic-benches flow crossings model-bench mismatch-transistor clean
+.PHONY: all rtl synth-check unit test demo logic-benches flow crossings model-bench model-records no-clock mismatch-transistor clean

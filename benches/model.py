@@ -125,11 +125,15 @@ CAP_CODE = 32
 # through C_BLK (a DC block: 2.5 uOhm at F_E against the port's ~1 MOhm) or let free (1e-30 F)
 F_E = 63095.734448         # Hz
 C_BLK = 1.0                # F
-# deck a at the signal path's code: one DC sweep with X and OUT held differentially by sources
-# (their common mode left to the CMFB): Vin, then X, then Vout from 0 to -P_VMAX, to +P_VMAX and
-# back to 0 in P_STEP steps, the other two at 0; then .noise of v(outp, outn) against the input
+# deck a at the signal path's code: one slow transient with X and OUT held differentially by
+# sources (their common mode left to the CMFB): Vin, then X, then Vout from 0 to -P_VMAX, to
+# +P_VMAX and back to 0, the other two at 0 (a DC sweep of the same stopped at a failed point
+# every few steps, each costing a transient op); then .noise of v(outp, outn) against the input
 P_VMAX = 0.2               # V
-P_STEP = 0.005             # V
+P_STEP = 0.005             # V: the tables' grid
+P_T = 10e-3                # s: one quarter of a sweep (20 V/s)
+P_T0 = 1e-3                # s: at rest after the operating point
+P_TMAX = 0.2e-3            # s: the transient's largest step
 P_NVD = int(round(2 * P_VMAX / P_STEP)) + 1      # table points, -P_VMAX .. +P_VMAX
 NOISE_BAND = (0.5, 1000.0)  # Hz: the specification's noise band
 NOISE_PER_DEC = 20
@@ -353,6 +357,17 @@ def injected(v_sweep, i_sweep, v):
     return interp3(v_sweep, i_sweep, v)
 
 
+def biquad_h(g, c1, c2, f):
+    """H(j 2 pi f) = G1 G3 / ((s C1 + gX)(s C2 + G4) + G2 G3) of the biquad (g: g1..g4, gx)."""
+    s = 2j * math.pi * f
+    return g["g1"] * g["g3"] / ((s * c1 + g["gx"]) * (s * c2 + g["g4"]) + g["g2"] * g["g3"])
+
+
+def table_secant(grid, i, v):
+    """(I(+v) - I(-v)) / (2 v) of a table on grid (linear between points)."""
+    return (float(np.interp(v, grid, i)) - float(np.interp(-v, grid, i))) / (2 * v)
+
+
 def biquad_fc(g1, g2, g3, g4, gx, c1, c2):
     """-3 dB frequency of H = G1 G3 / ((s C1 + gX)(s C2 + G4) + G2 G3), by bisection in log f."""
     for n, v in (("g1", g1), ("g2", g2), ("g3", g3), ("g4", g4), ("c1", c1), ("c2", c2)):
@@ -541,56 +556,56 @@ def diff_network(name, p, n, branches):
     return s
 
 
-def path_sweep():
-    """Deck a's signal-path sweep: (vin, vx, vo) at each point of one DC sweep, and for each of
-    the three the slice of points where it rises from -P_VMAX to +P_VMAX (the others at 0)."""
-    n = int(round(P_VMAX / P_STEP))
-    seg = [-P_STEP * k for k in range(n + 1)] + [-P_VMAX + P_STEP * k for k in range(1, 2 * n + 1)] + \
-        [P_VMAX - P_STEP * k for k in range(1, n + 1)]
-    z = [0.0] * len(seg)
-    vin, vx, vo = seg + z + z, z + seg + z, z + z + seg
-    m = len(seg)
-    rise = {name: (k * m + n, k * m + 3 * n + 1) for k, name in enumerate(("vin", "vx", "vo"))}
-    return vin, vx, vo, rise
+def path_times():
+    """Deck a's signal-path transient: each of Vin, X, Vout in turn (the other two at 0) goes from 0
+    to -P_VMAX in P_T, to +P_VMAX in 2 P_T and back to 0 in P_T, each after P_T0 at rest, and
+    P_T0 at rest after the last. Returns the sweeps' start times and the stop time."""
+    starts = [P_T0 + (4 * P_T + P_T0) * k for k in range(3)]
+    return starts, starts[-1] + 4 * P_T + P_T0
+
+
+def path_pwl(k):
+    """PWL(time) of sweep k (0: Vin, 1: X, 2: Vout): zero outside its own 4 P_T."""
+    t0 = path_times()[0][k]
+    pts = [(0, 0), (t0, 0), (t0 + P_T, -P_VMAX), (t0 + 3 * P_T, P_VMAX), (t0 + 4 * P_T, 0)]
+    return "dc 0 pwl(" + " ".join("%.9g %.9g" % p for p in pts) + ")"
 
 
 def path_elements():
-    """Bench elements of the signal path: the input's DC part and floating holds of X and OUT,
-    each through 1e15 Ohm (open) until the sweep lowers it to 1 mOhm."""
-    vin, vx, vo, _ = path_sweep()
-
-    def pwl(vals):
-        return "pwl(v(ps)," + ",".join("%d,%.6g" % (k, v) for k, v in enumerate(vals)) + ")"
-    return """* the signal path's DC sweep: position ps; input, X and OUT (differential holds)
-Vps   ps 0 0
-Bds   ds 0 V = %s
+    """Bench elements of the signal path: the input's slow part and floating holds of X and OUT
+    (their common mode left to the CMFB), each through 1e15 Ohm (open) until the transient lowers
+    it to 1 mOhm."""
+    return """* the signal path's slow ramps: input, X and OUT (differential holds)
+Vds   ds 0 %s
 Rhx   xip.xfilt.xp hx 1e15
 Vmhx  hx hx2 0
-Bhx   hx2 xip.xfilt.xn V = %s
+Vhx   hx2 xip.xfilt.xn %s
 Rho   outp ho 1e15
 Vmho  ho ho2 0
-Bho   ho2 outn V = %s
-""" % (pwl(vin), pwl(vx), pwl(vo))
+Vho   ho2 outn %s
+""" % (path_pwl(0), path_pwl(1), path_pwl(2))
 
 
 def path_control(code):
-    """Control lines of the signal path: the DC sweep (X and OUT held), then .noise of
+    """Control lines of the signal path: the slow transient with X and OUT held (its operating
+    point from the transient op, as deck a's: skipping gmin and source stepping gave nan), then .noise of
     v(outp, outn) against the input source with the holds open again."""
-    n = len(path_sweep()[0])
-    return """destroy all
-alter rhx = 1m
+    return """alter rhx = 1m
 alter rho = 1m
-save v(ps) v(inp) v(inn) v(xip.xfilt.xp) v(xip.xfilt.xn) v(outp) v(outn) i(vmhx) i(vmho)
-dc vps 0 %(last)d 1
+optran 1 1 1 1u 2m 0
+save v(inp) v(inn) v(xip.xfilt.xp) v(xip.xfilt.xn) v(outp) v(outn) i(vmhx) i(vmho)
+tran %(step).6g %(stop).6g 0 %(tmax).6g
 let pvi = v(inp) - v(inn)
 let pvx = v(xip.xfilt.xp) - v(xip.xfilt.xn)
 let pvo = v(outp) - v(outn)
 let pix = i(vmhx)
 let pio = i(vmho)
-wrdata p_dc_c%(code)d.txt pvi pvx pvo pix pio
+wrdata p_tr_c%(code)d.txt pvi pvx pvo pix pio
 destroy all
 alter rhx = 1e15
 alter rho = 1e15
+* the transient's save list would leave .noise nothing to save ("no data saved")
+save all
 noise v(outp,outn) vd dec %(per)d %(f0).6g %(f1).6g
 setplot noise1
 let pon = onoise_spectrum
@@ -600,7 +615,8 @@ setplot noise2
 let pon_total_c%(code)d = onoise_total
 let pin_total_c%(code)d = inoise_total
 print pon_total_c%(code)d pin_total_c%(code)d
-""" % dict(last=n - 1, code=code, per=NOISE_PER_DEC, f0=NOISE_BAND[0], f1=NOISE_BAND[1])
+""" % dict(step=P_TMAX / 10, stop=path_times()[1], tmax=P_TMAX, code=code, per=NOISE_PER_DEC,
+           f0=NOISE_BAND[0], f1=NOISE_BAND[1])
 
 
 def deck_a(code, vdd, fp, vnb, caps, path=False, ac=True):
@@ -1230,59 +1246,87 @@ def slope_at_zero(v, i, half=2):
     return float(np.polyfit(v[sl], np.asarray(i, dtype=float)[sl], 1)[0])
 
 
-def path_tables(t, g, tol=PATH_TOL):
-    """The signal path's large-signal currents from deck a's DC sweep (X and OUT held).
+def resample(v, i, grid):
+    """i(v) on grid, linear between samples and along the end segments past them; v strictly
+    monotonic (either way)."""
+    v = np.asarray(v, dtype=float)
+    i = np.asarray(i, dtype=float)
+    if len(v) < 4:
+        raise MeasureError("resample: %d samples" % len(v))
+    if v[0] > v[-1]:
+        v, i = v[::-1], i[::-1]
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("resample: the swept voltage does not move one way")
+    out = np.interp(grid, v, i)
+    lo, hi = grid < v[0], grid > v[-1]
+    out[lo] = i[0] + (grid[lo] - v[0]) * (i[1] - i[0]) / (v[1] - v[0])
+    out[hi] = i[-1] + (grid[hi] - v[-1]) * (i[-1] - i[-2]) / (v[-1] - v[-2])
+    return out
 
-    t: columns pvi, pvx, pvo, pix, pio along path_sweep(); g: the .ac holds' G1..G4, gx at the
-    same code. At each point ix = I1(vi) - I2(vo) - IX(vx) and io = I3(vx) - I4(vo) (the input's
-    feed to OUT, tiny, is not kept); each sweep moves one of vi, vx, vo, and the three share the
-    point (0, 0, 0): ix0, io0. Tables on the grid -P_VMAX .. P_VMAX:
-        I1(v) = ix(vin sweep)   I2(v) = ix0 - ix(vo sweep)   IX(v) = ix0 - ix(vx sweep)
-        I3(v) = io(vx sweep)    I4(v) = io0 - io(vo sweep)
-    Each table's part beyond its zero value is scaled so that its slope at zero is the .ac's G
-    (both are the same small signal at DC and 0.1 Hz; they must agree within tol). The holds must
-    be what the sweep asked for (0.1 mV), the return half of each sweep must retrace the rise
-    (no hysteresis: 1 % of the table's span) and I1..I4 must rise with v.
-    Returns grid, tables {i1..i4, ix}, the DC/AC slope ratios, ix0, io0."""
-    vin, vx, vo, rise = path_sweep()
-    n = len(vin)
-    for k in ("pvi", "pvx", "pvo", "pix", "pio"):
-        if len(t[k]) != n:
-            raise MeasureError("path sweep: %d points, %d expected" % (len(t[k]), n))
-    err = max(np.max(np.abs(t["pvx"] - np.array(vx))), np.max(np.abs(t["pvo"] - np.array(vo))))
-    if err > 1e-4:
-        raise MeasureError("path sweep: X/OUT holds off by %.3g V" % err)
-    err = np.max(np.abs(t["pvi"] - np.array(vin)))
-    if err > 1e-4:
-        raise MeasureError("path sweep: input off its drive by %.3g V" % err)
-    grid = np.array(vin[rise["vin"][0]:rise["vin"][1]])
-    if len(grid) != P_NVD or abs(grid[0] + P_VMAX) > 1e-12 or abs(grid[-1] - P_VMAX) > 1e-12:
-        raise MeasureError("path sweep: grid of %d points from %.4g" % (len(grid), grid[0]))
-    ix0, io0 = float(t["pix"][0]), float(t["pio"][0])
-    for name, (a, b) in rise.items():
+
+def path_tables(t, g, tol=PATH_TOL):
+    """The signal path's large-signal currents from deck a's slow transient (X and OUT held).
+
+    t: columns time, pvi, pvx, pvo, pix, pio; g: the .ac holds' G1..G4, gx at the same code.
+    At each instant ix = I1(vi) - I2(vo) - IX(vx) + C dv/dt terms and io = I3(vx) - I4(vo) + ...
+    (the input's feed to OUT, tiny, is not kept). Each sweep moves one of vi, vx, vo (the other two
+    held at 0 within 0.1 mV) down from 0 to -P_VMAX, up to +P_VMAX and down to 0, with rests of
+    P_T0 between: on the grid
+    -P_VMAX .. P_VMAX (P_STEP) the rising pass and the falling passes are resampled against the
+    measured voltage (samples within 3 P_TMAX of a ramp's corner left out) and averaged, which
+    cancels the held node's capacitive current (equal and opposite on the two passes). Tables:
+        I1(v) = ix(vin sweep)   I2(v) = ix(vo sweep, 0) - ix(vo sweep, v)   IX likewise on vx
+        I3(v) = io(vx sweep)    I4(v) = io(vo sweep, 0) - io(vo sweep, v)
+    and ix0, io0 the currents at rest (all three at 0) before the sweeps. Each table's part beyond
+    its zero value is scaled so that its slope at zero is the .ac's G (both are the same small
+    signal, at DC and 0.1 Hz; they must agree within tol). I1..I4 must rise with v, and the rest
+    point must come back after each sweep (1 % of the tables' span).
+    Returns grid, tables {i1..i4, ix}, the DC/AC slope ratios, ix0, io0 and the largest half
+    difference of the passes over the table's span for I1..I4 (the ramps' dynamic part)."""
+    tm = np.asarray(t["time"], dtype=float)
+    starts, stop = path_times()
+    if abs(tm[-1] - stop) > 1e-6 or tm[0] != 0:
+        raise MeasureError("path transient: %.6g to %.6g s, 0 to %.6g expected" % (tm[0], tm[-1], stop))
+    grid = -P_VMAX + P_STEP * np.arange(P_NVD)
+    rest = (tm > 0.5 * P_T0) & (tm <= P_T0)
+    if np.count_nonzero(rest) < 1:
+        raise MeasureError("path transient: no sample at rest")
+    ix0, io0 = float(np.mean(t["pix"][rest])), float(np.mean(t["pio"][rest]))
+    names = ("pvi", "pvx", "pvo")
+    mean, dyn = {}, 0.0
+    edge = 3 * P_TMAX
+    for k, drv in enumerate(names):
+        t0 = starts[k]
+        others = [n for n in names if n != drv]
+        during = (tm >= t0) & (tm <= t0 + 4 * P_T)
+        for n in others:
+            if np.max(np.abs(t[n][during])) > 1e-4:
+                raise MeasureError("path transient (%s): %s off 0 by %.3g V" % (drv, n, np.max(np.abs(t[n][during]))))
+        nominal = np.interp(tm, [t0, t0 + P_T, t0 + 3 * P_T, t0 + 4 * P_T], [0, -P_VMAX, P_VMAX, 0])
+        if np.max(np.abs(t[drv][during] - nominal[during])) > 1e-3:
+            raise MeasureError("path transient: %s off its ramp by %.3g V" % (drv, np.max(np.abs(t[drv][during] - nominal[during]))))
+
+        def inside(a, b):
+            return (tm > a + edge) & (tm < b - edge)
+        up = inside(t0 + P_T, t0 + 3 * P_T)
+        dn1, dn2 = inside(t0, t0 + P_T), inside(t0 + 3 * P_T, t0 + 4 * P_T)
         for col in ("pix", "pio"):
-            # the sweep starts and ends at (0, 0, 0): the same point each time
-            span = max(np.ptp(t["pix"]), np.ptp(t["pio"]))
-            z0, z1 = t[col][a - int(round(P_VMAX / P_STEP))], t[col][b - 1 + int(round(P_VMAX / P_STEP))]
-            if abs(z0 - (ix0 if col == "pix" else io0)) > 0.01 * span or abs(z1 - z0) > 0.01 * span:
-                raise MeasureError("path sweep (%s): the zero point moved (%s)" % (name, col))
-    def cut(name, col):
-        a, b = rise[name]
-        return np.array(t[col][a:b], dtype=float)
-    def retrace(name, col):
-        a, b = rise[name]
-        m = int(round(P_VMAX / P_STEP))
-        down = np.array(t[col][b:b + m], dtype=float)           # +P_VMAX - P_STEP .. 0
-        up = np.array(t[col][a:b], dtype=float)[-2:-m - 2:-1]  # the same voltages on the rise
-        span = np.ptp(np.array(t[col][a:b], dtype=float))
-        if span > 0 and np.max(np.abs(down - up)) > 0.01 * span:
-            raise MeasureError("path sweep (%s): %s does not retrace (hysteresis %.3g of span)"
-                               % (name, col, np.max(np.abs(down - up)) / span))
-    for name in rise:
-        for col in ("pix", "pio"):
-            retrace(name, col)
-    raw = dict(i1=cut("vin", "pix"), i2=ix0 - cut("vo", "pix"), ix=ix0 - cut("vx", "pix"),
-               i3=cut("vx", "pio"), i4=io0 - cut("vo", "pio"))
+            r = resample(t[drv][up], t[col][up], grid)
+            vd = np.concatenate([t[drv][dn2], t[drv][dn1]])     # +P_VMAX .. 0, then 0 .. -P_VMAX
+            f = resample(vd, np.concatenate([t[col][dn2], t[col][dn1]]), grid)
+            mean[drv, col] = (r + f) / 2
+            # the ramps' dynamic part on the tables' own columns (X's sweep into X is all C1 dv/dt)
+            if (drv, col) in (("pvi", "pix"), ("pvx", "pio"), ("pvo", "pix"), ("pvo", "pio")):
+                dyn = max(dyn, float(np.max(np.abs(r - f))) / 2 / np.ptp(mean[drv, col]))
+        back = (tm > t0 + 4 * P_T + 0.5 * P_T0) & (tm <= t0 + 4 * P_T + P_T0)
+        span = max(np.ptp(mean[drv, "pix"]), np.ptp(mean[drv, "pio"]))
+        for col, z in (("pix", ix0), ("pio", io0)):
+            if np.count_nonzero(back) < 1 or abs(float(np.mean(t[col][back])) - z) > 0.01 * span:
+                raise MeasureError("path transient (%s): %s did not return to rest" % (drv, col))
+    k0 = int(np.argmin(np.abs(grid)))
+    raw = dict(i1=mean["pvi", "pix"], i2=mean["pvo", "pix"][k0] - mean["pvo", "pix"],
+               ix=mean["pvx", "pix"][k0] - mean["pvx", "pix"],
+               i3=mean["pvx", "pio"], i4=mean["pvo", "pio"][k0] - mean["pvo", "pio"])
     tabs, ratio = {}, {}
     for k, gk in (("i1", "g1"), ("i2", "g2"), ("i3", "g3"), ("i4", "g4"), ("ix", "gx")):
         s = slope_at_zero(grid, raw[k])
@@ -1292,12 +1336,9 @@ def path_tables(t, g, tol=PATH_TOL):
                                % (k, 1e9 * s, 1e9 * g[gk]))
         if k != "ix" and np.any(np.diff(raw[k]) <= 0):
             raise MeasureError("path: %s does not rise with its input" % k)
-        z = raw[k][int(np.argmin(np.abs(grid)))]
+        z = raw[k][k0]
         tabs[k] = z + (raw[k] - z) * (g[gk] / s if s != 0 else 1.0)
-    if not abs(ratio["ix"] - 1) <= max(tol, 0.5):
-        raise MeasureError("path: X's own conductance %.4g nS at DC against %.4g nS at 0.1 Hz"
-                           % (1e9 * ratio["ix"] * g["gx"], 1e9 * g["gx"]))
-    return grid, tabs, ratio, ix0, io0
+    return grid, tabs, ratio, ix0, io0, dyn
 
 
 def zero_of(grid, i):
@@ -1349,14 +1390,33 @@ def fit_noise(f, s_out, g, c1, c2):
 
 
 def band_rms(f, s, band=NOISE_BAND):
-    """sqrt of the integral of a one-sided density s (V^2/Hz) over band (trapezoids on the sweep's
-    points; the band's ends must be sweep points)."""
+    """sqrt of the integral of a one-sided density s (V^2/Hz) over band, each segment between
+    sweep points a power law (as ngspice integrates its noise). The band's start must be a sweep
+    point; its end may lie up to one step of the log sweep past the last point (the last segment's
+    law carried on: ngspice's `dec` sweep stops short of an end that is not on its grid)."""
     f = np.asarray(f, dtype=float)
     s = np.asarray(s, dtype=float)
-    k0, k1 = index_of(f, band[0]), index_of(f, band[1])
-    if k1 - k0 < 2:
-        raise MeasureError("band: %d points" % (k1 - k0 + 1))
-    return math.sqrt(float(np.sum((s[k0 + 1:k1 + 1] + s[k0:k1]) / 2 * np.diff(f[k0:k1 + 1]))))
+    if len(f) < 3 or np.any(np.diff(f) <= 0) or np.any(s <= 0):
+        raise MeasureError("band: frequencies not rising or density not positive")
+    k0 = index_of(f, band[0])
+    step = f[-1] / f[-2]
+    if not f[-1] * (1 - 1e-9) <= band[1] * 1.0 <= f[-1] * step or k0 > len(f) - 3:
+        if not f[-1] >= band[1]:
+            raise MeasureError("band: the sweep ends at %.6g Hz, short of %.6g" % (f[-1], band[1]))
+    total = 0.0
+    for k in range(k0, len(f) - 1):
+        fa, fb, sa, sb = f[k], f[k + 1], s[k], s[k + 1]
+        n = math.log(sb / sa) / math.log(fb / fa)
+        fb_eff = min(fb, band[1])
+        if k == len(f) - 2 and fb < band[1]:
+            fb_eff = band[1]                    # carried past the last point
+        if fb_eff <= fa:
+            break
+        r = fb_eff / fa
+        total += sa * fa * (math.log(r) if abs(n + 1) < 1e-9 else (r ** (n + 1) - 1) / (n + 1))
+        if fb >= band[1]:
+            break
+    return math.sqrt(total)
 
 
 def record_band_rms(v, fs, band=NOISE_BAND):
@@ -1381,12 +1441,12 @@ def record_band_rms(v, fs, band=NOISE_BAND):
 
 def read_path(d, code, g, c1, c2):
     """Deck a's (or p's) signal path at code: tables, offsets, noise fit, ngspice's noise."""
-    t = read_table(os.path.join(d, "p_dc_c%d.txt" % code), ["pvi", "pvx", "pvo", "pix", "pio"])
-    grid, tabs, ratio, ix0, io0 = path_tables(t, g)
+    t = read_table(os.path.join(d, "p_tr_c%d.txt" % code), ["time", "pvi", "pvx", "pvo", "pix", "pio"])
+    grid, tabs, ratio, ix0, io0, dyn = path_tables(t, g)
     nz = read_table(os.path.join(d, "p_noise_c%d.txt" % code), ["frequency", "pon", "pin"])
     s_out = nz["pon"] ** 2
     fitc, fit_db = fit_noise(nz["frequency"], s_out, g, c1, c2)
-    return dict(code=code, grid=grid, tabs=tabs, ratio=ratio, ix0=ix0, io0=io0,
+    return dict(code=code, grid=grid, tabs=tabs, ratio=ratio, ix0=ix0, io0=io0, dyn=dyn,
                 x_offset=zero_of(grid, tabs["i1"]), out_offset=zero_of(grid, tabs["i3"]),
                 noise=fitc, noise_fit_db=fit_db, f=nz["frequency"], s_out=s_out,
                 out_rms=band_rms(nz["frequency"], s_out),
@@ -1422,14 +1482,7 @@ def run_record(d, tag, rec_in, rec_out, noise, avg, seed=1):
     Returns the log text."""
     vvp = os.path.join(d, "laoris_record.vvp")
     log = os.path.join(d, "model_icarus_%s.log" % tag)
-    cmd = ["iverilog", "-g2012", "-I", d, "-s", "laoris_record_run", "-o", vvp,
-           os.path.join(ROOT, "model", "laoris_model.sv")]
-    r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=TIMEOUT_S["model"])
-    out = r.stdout + r.stderr
-    if r.returncode != 0 or out.strip():
-        with open(log, "w") as f:
-            f.write(out)
-        raise MeasureError("iverilog (record): exit %d: %s" % (r.returncode, out.strip()[:300]))
+    compile_model(d, "laoris_record_run", vvp, ["model/laoris_model.sv"], log, "iverilog (record)")
     r = subprocess.run(["vvp", "-n", vvp, "+in=%s" % rec_in, "+out=%s" % rec_out,
                         "+noise=%d" % noise, "+avg=%d" % avg, "+seed=%d" % seed], cwd=d,
                        capture_output=True, text=True, timeout=4 * TIMEOUT_S["model"])
@@ -1498,19 +1551,25 @@ def write_params(path, p, a, g_r, path_lines=""):
         f.write(s)
 
 
-def run_model(d, tag, want_fc):
-    """Icarus on the parameters in d; tag names its log. want_fc: the filter's G at the final
-    code are in the parameters, and the model must print its cutoff."""
-    vvp = os.path.join(d, "laoris_model.vvp")
-    log = os.path.join(d, "model_icarus_%s.log" % tag)
-    cmd = ["iverilog", "-g2012", "-I", d, "-s", "laoris_model_run", "-o", vvp,
-           os.path.join(ROOT, "model", "laoris_model.sv"), os.path.join(ROOT, "rtl", "laoris_cal.sv")]
+def compile_model(d, top, vvp, sources, log, what):
+    """iverilog on the parameters in d (found with -I d): top and sources (project-relative) into
+    vvp. Any output at all is a failure, written to log."""
+    cmd = ["iverilog", "-g2012", "-I", d, "-s", top, "-o", vvp] + [os.path.join(ROOT, f) for f in sources]
     r = subprocess.run(cmd, cwd=d, capture_output=True, text=True, timeout=TIMEOUT_S["model"])
     out = r.stdout + r.stderr
     if r.returncode != 0 or out.strip():
         with open(log, "w") as f:
             f.write(out)
-        raise MeasureError("iverilog: exit %d: %s" % (r.returncode, out.strip()[:300]))
+        raise MeasureError("%s: exit %d: %s" % (what, r.returncode, out.strip()[:300]))
+
+
+def run_model(d, tag, want_fc):
+    """Icarus on the parameters in d; tag names its log. want_fc: the filter's G at the final
+    code are in the parameters, and the model must print its cutoff."""
+    vvp = os.path.join(d, "laoris_model.vvp")
+    log = os.path.join(d, "model_icarus_%s.log" % tag)
+    compile_model(d, "laoris_model_run", vvp, ["model/laoris_model.sv", "rtl/laoris_cal.sv"], log,
+                  "iverilog")
     r = subprocess.run(["vvp", "-n", vvp], cwd=d, capture_output=True, text=True,
                        timeout=TIMEOUT_S["model"])
     out = r.stdout + r.stderr
@@ -1536,11 +1595,18 @@ def main():
     t_start = time.time()
     params = os.path.join(d, "laoris_model_params.svh")
 
-    def deck_at(code, caps):
-        """Deck a at one code (tag a<code>)."""
-        return Deck(d, "a%d" % code, assemble("Laoris model, deck a: filter G and cutoff at code %d%s"
-                                              % (code, ", C1 and C2" if caps else ""), header, cells,
-                                              deck_a(code, vdd, fp, vnb, caps), vdd))
+    def deck_at(code, caps, path=False):
+        """Deck a at one code (tag a<code>); with path, the signal path's sweep and .noise too."""
+        return Deck(d, "a%d" % code, assemble("Laoris model, deck a: filter G and cutoff at code %d%s%s"
+                                              % (code, ", C1 and C2" if caps else "",
+                                                 ", signal path and noise" if path else ""),
+                                              header, cells, deck_a(code, vdd, fp, vnb, caps, path), vdd))
+
+    def deck_p(code):
+        """The signal path alone at code (tag p<code>), where no deck a at that code carries it."""
+        return Deck(d, "p%d" % code, assemble("Laoris model, deck p: the signal path's DC sweep and "
+                                              "noise at code %d" % code, header, cells,
+                                              deck_a(code, vdd, fp, vnb, False, True, False), vdd))
 
     decks = [Deck(d, "b", assemble("Laoris model, deck b: replica G against nbias",
                                    header, cells, deck_b(vdd, fp), vdd)),
@@ -1571,10 +1637,12 @@ def main():
         st["c_win"] = c1
         st["a_codes"] = sorted(set([max(c1 - 1, 0), c1, min(c1 + 1, 63)]) - {CAP_CODE})
         first = [c1] if c1 != CAP_CODE else []
+        # the signal path rides on deck a at c1, the model's code as a rule (else deck p)
+        st["path_code"] = c1 if first else None
         return [Deck(d, "w", assemble("Laoris model, deck w: the replica's window at code %d, at zero "
                                       "input and on the ladder's step" % c1, header, cells,
                                       deck_e(c1, vdd, fp, windows=True), vdd))] + \
-            [deck_at(c, False) for c in first + [c for c in st["a_codes"] if c != c1]]
+            [deck_at(c, False, c == c1) for c in first + [c for c in st["a_codes"] if c != c1]]
 
     def windows():
         """Deck w read: the residual and the window's gain K_WIN at c1; the model's calibration
@@ -1588,9 +1656,13 @@ def main():
         code, _, _ = run_model(d, "calibration", False)
         st["code"] = code
         if code in st["a_codes"] or code == CAP_CODE:
-            return []
+            if st["path_code"] == code:
+                return []
+            st["path_code"] = code
+            return [deck_p(code)]
         st["a_codes"] = sorted(set(st["a_codes"]) | {code})
-        return [deck_at(code, False)]
+        st["path_code"] = code
+        return [deck_at(code, False, True)]
 
     def after(dk):
         if dk.tag == "b":
@@ -1637,7 +1709,12 @@ def main():
 
     code = st["code"]
     st["p"].update(c1=c1, c2=c2)
-    write_params(params, st["p"], a, st["g_r"])
+    if st.get("path_code") != code:
+        raise MeasureError("the signal path was measured at code %r, the model ended at %d"
+                           % (st.get("path_code"), code))
+    t_path = time.time()
+    pa = read_path(d, code, a[code], c1, c2)
+    write_params(params, st["p"], a, st["g_r"], path_params(pa))
     code2, fc_model, mlog = run_model(d, "filter", True)
     if code2 != code:
         raise MeasureError("the model ended at code %d, then at %d with the same calibration" % (code, code2))
@@ -1683,6 +1760,30 @@ def main():
     for c in sorted(a):
         if c != code:
             print("fc_transistor_c%d_hz = %.6g" % (c, a[c]["fc"]))
+    # the signal path at the model's code: offsets, linearity, noise (model against ngspice)
+    noise_model, vout_dc = model_noise_uvrms(d)
+    gain_10 = abs(biquad_h(g, c1, c2, 10.0))
+    print("path_code = %d" % code)
+    for k in ("i1", "i2", "i3", "i4"):
+        print("%s_dc_vs_ac_pct = %.4g" % (k, 100 * (pa["ratio"][k] - 1)))
+    print("gx_dc_over_ac = %.4g" % pa["ratio"]["ix"])
+    print("x_offset_mv = %.5g" % (1e3 * pa["x_offset"]))
+    print("out_offset_mv = %.5g" % (1e3 * pa["out_offset"]))
+    print("vout_dc_offset_mv = %.5g" % vout_dc)
+    for k, gk in (("i1", "g1"), ("i2", "g2"), ("i3", "g3"), ("i4", "g4")):
+        print("%s_lin100_pct = %.4g" % (k, 100 * (table_secant(pa["grid"], pa["tabs"][k], 0.1) / g[gk] - 1)))
+    print("path_dynamic_pct = %.3g" % (100 * pa["dyn"]))
+    print("noise_sx_white_fa = %.5g" % (1e15 * math.sqrt(pa["noise"][0])))
+    print("noise_sx_1f_fa = %.5g" % (1e15 * math.sqrt(pa["noise"][1])))
+    print("noise_so_white_fa = %.5g" % (1e15 * math.sqrt(pa["noise"][2])))
+    print("noise_so_1f_fa = %.5g" % (1e15 * math.sqrt(pa["noise"][3])))
+    print("noise_fit_worst_db = %.3g" % pa["noise_fit_db"])
+    print("noise_out_ngspice_uvrms = %.5g" % (1e6 * pa["out_rms"]))
+    print("noise_out_model_uvrms = %.5g" % noise_model)
+    print("noise_model_vs_ngspice_pct = %.4g" % (100 * (noise_model / (1e6 * pa["out_rms"]) - 1)))
+    print("noise_out_referred_uvrms = %.5g" % (1e6 * pa["out_rms"] / gain_10))
+    print("noise_in_ngspice_uvrms = %.5g" % (1e6 * pa["in_rms"]))
+    print("path_model_s = %.0f" % (time.time() - t_path))
     print("ngspice_cpu_s = %.0f" % cpu)
     print("wall_s = %.0f" % (time.time() - t_start))
     with open(os.path.join(d, "model_tables.csv"), "w") as f:

@@ -17,20 +17,7 @@ module reset_tb;
   logic [5:0] code;
   logic cal_en, int_rst, chop, done, err;
 
-  laoris_cal dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .cmp(cmp),
-      .recal(recal),
-      .ovr_en(ovr_en),
-      .ovr_code(ovr_code),
-      .code(code),
-      .cal_en(cal_en),
-      .int_rst(int_rst),
-      .chop(chop),
-      .done(done),
-      .err(err)
-  );
+  laoris_cal dut (.*);  // every port to the bench's signal of the same name
 
   logic [10:0] bad = '0;  // a bit for each output bit unknown at some check
 

@@ -47,20 +47,7 @@ module sar_tb;
   integer cmp_mode = 0;  // 0: the model's comparator; 1: the bench's cmp_tb
   assign cmp = (cmp_mode == 0) ? cmp_model : cmp_tb;
 
-  laoris_cal dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .cmp(cmp),
-      .recal(recal),
-      .ovr_en(ovr_en),
-      .ovr_code(ovr_code),
-      .code(code),
-      .cal_en(cal_en),
-      .int_rst(int_rst),
-      .chop(chop),
-      .done(done),
-      .err(err)
-  );
+  laoris_cal dut (.*);  // every port to the bench's signal of the same name
 
   laoris_model m (
       .code(code),

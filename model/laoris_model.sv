@@ -175,7 +175,7 @@ endmodule
 
 // laoris_filter: the biquad's signal path in the time domain, at the one code SP_CODE whose
 // large-signal currents and noise the parameters hold (deck a of benches/model.py at the model's
-// code: DC sweeps with X and OUT held, and .noise). Vin, X and Vout are differential voltages; the
+// code: a slow transient with X and OUT held by sources, and .noise). Vin, X and Vout are differential voltages; the
 // step task advances the state by DT.
 //     C1 dX/dt    = I1(Vin) - I2(Vout) - IX(X) + nX(t)
 //     C2 dVout/dt = I3(X)   - I4(Vout)         + nO(t)
@@ -185,8 +185,8 @@ endmodule
 // end segment beyond them. The two cells on a node share one output and one CMFB, so only their
 // sum at zero input is seen: I1 and I3 carry their node's offset current (I1(0) = ix(0, 0, 0),
 // I3(0) = io(0, 0, 0)), and I2(0) = I4(0) = IX(0) = 0. Each table's slope at zero equals the
-// small-signal G1..G4, gX of the parameters (the bench scales the DC sweep's odd part to the .ac
-// holds' G and checks that they agreed).
+// small-signal G1..G4, gX of the parameters (the bench scales each table about its zero point to
+// the .ac holds' G and checks that the two agreed).
 // Noise (noise_on = 1): currents into X and OUT, each white plus 1/f,
 //     S_X(f) = SX_W + SX_F / f,   S_O(f) = SO_W + SO_F / f   (A^2/Hz, one-sided)
 // fitted by the bench to ngspice's output density with |Vout/iX| = G3 / |D| and
@@ -194,8 +194,10 @@ endmodule
 // normal sample a step, variance S_W / (2 DT). The 1/f part is the sum of NSEC first-order
 // (Ornstein-Uhlenbeck) sections at F_SEC(k) = 0.02 Hz x sqrt(10)^k, each of variance
 // S_F ln(10) / M (M = 2 sections a decade): sum_k (2 v / (pi f_k)) / (1 + (f / f_k)^2) = S_F / f
-// between the ends, and each section steps exactly,
-//     y <- a y + sqrt(v (1 - a^2)) n,   a = exp(-2 pi f_k DT),   n ~ N(0, 1) ($dist_normal, seed SEED).
+// between the ends, and each section steps exactly over its own step h_k,
+//     y <- a y + sqrt(v (1 - a^2)) n,   a = exp(-2 pi f_k h_k),   n ~ N(0, 1) ($dist_normal, seed SEED),
+// h_k = DT, or N_SLOW DT for the sections below F_SLOW (held between their steps: they carry
+// nothing near the rate 1 / h_k).
 // Integration: Heun's method (second order), the input linear over the step, the noise held.
 module laoris_filter #(
     parameter real    DT   = 10.0e-6,
@@ -207,13 +209,17 @@ module laoris_filter #(
   localparam real PI = 3.14159265358979;
   localparam integer NSEC = 13;
   localparam real M_SEC = 2.0;
+  localparam integer N_SLOW = 100;
+  localparam real F_SLOW = 10.0;  // Hz: 2 pi F_SLOW N_SLOW DT = 0.06 at 10 us
 
   real x, vout;  // V(X), V(OUT), differential
   logic noise_on;
   integer seed;
   real nx, no;  // this step's noise currents into X and OUT, A
   real yx[0:NSEC-1], yo[0:NSEC-1];
-  real a_sec[0:NSEC-1], sx_sec, so_sec;
+  real a_sec[0:NSEC-1], bx_sec[0:NSEC-1], bo_sec[0:NSEC-1], sx_sec, so_sec, sx_w, so_w;
+  integer slow[0:NSEC-1], n_step;
+  real ti1[0:NVD-1], ti2[0:NVD-1], ti3[0:NVD-1], ti4[0:NVD-1], tix[0:NVD-1];  // the tables
 
   initial begin
     x = 0.0;
@@ -224,8 +230,21 @@ module laoris_filter #(
     no = 0.0;
     sx_sec = $sqrt(SX_F * $ln(10.0) / M_SEC);
     so_sec = $sqrt(SO_F * $ln(10.0) / M_SEC);
+    for (int k = 0; k < NVD; k++) begin
+      ti1[k] = t_i1(k);
+      ti2[k] = t_i2(k);
+      ti3[k] = t_i3(k);
+      ti4[k] = t_i4(k);
+      tix[k] = t_ix(k);
+    end
+    sx_w = $sqrt(SX_W / (2.0 * DT));
+    so_w = $sqrt(SO_W / (2.0 * DT));
+    n_step = 0;
     for (int k = 0; k < NSEC; k++) begin
-      a_sec[k] = $exp(-2.0 * PI * f_sec(k) * DT);
+      slow[k] = (f_sec(k) < F_SLOW);
+      a_sec[k] = $exp(-2.0 * PI * f_sec(k) * DT * (slow[k] ? N_SLOW : 1));
+      bx_sec[k] = sx_sec * $sqrt(1.0 - a_sec[k] * a_sec[k]);
+      bo_sec[k] = so_sec * $sqrt(1.0 - a_sec[k] * a_sec[k]);
       yx[k] = sx_sec * normal();  // each section starts in its steady state
       yo[k] = so_sec * normal();
     end
@@ -235,59 +254,61 @@ module laoris_filter #(
     f_sec = 0.02 * (10.0 ** (k / M_SEC));
   endfunction
 
-  function automatic real normal();
+  function real normal();
     normal = $dist_normal(seed, 0, 1000000) / 1.0e6;
   endfunction
 
-  // the tables: 1 = I1, 2 = I2, 3 = I3, 4 = I4, 5 = IX
-  function automatic real tab(input integer which, input integer k);
-    case (which)
-      1: tab = t_i1(k);
-      2: tab = t_i2(k);
-      3: tab = t_i3(k);
-      4: tab = t_i4(k);
-      default: tab = t_ix(k);
-    endcase
-  endfunction
+  // a table at v: its segment k and the fraction u - k along it
+  integer lk;
+  real lu;
+  task seg(input real v);
+    lu = (v - VD0) / VDS;
+    lk = $floor(lu);
+    if (lk < 0) lk = 0;
+    if (lk > NVD - 2) lk = NVD - 2;
+    lu = lu - lk;
+  endtask
 
-  function automatic real lut(input integer which, input real v);
-    real u;
-    integer k;
-    u = (v - VD0) / VDS;
-    k = $floor(u);
-    if (k < 0) k = 0;
-    if (k > NVD - 2) k = NVD - 2;
-    lut = tab(which, k) + (tab(which, k + 1) - tab(which, k)) * (u - k);
-  endfunction
-
-  function automatic real dxdt(input real vin, input real xv, input real ov);
-    dxdt = (lut(1, vin) - lut(2, ov) - lut(5, xv) + nx) / C1;
-  endfunction
-
-  function automatic real dodt(input real xv, input real ov);
-    dodt = (lut(3, xv) - lut(4, ov) + no) / C2;
-  endfunction
+  real dx, dout;  // dX/dt, dVout/dt
+  task deriv(input real vin, input real xv, input real ov);
+    real i1, i2, i3, i4, ix;
+    seg(vin);
+    i1 = ti1[lk] + (ti1[lk+1] - ti1[lk]) * lu;
+    seg(ov);
+    i2 = ti2[lk] + (ti2[lk+1] - ti2[lk]) * lu;
+    i4 = ti4[lk] + (ti4[lk+1] - ti4[lk]) * lu;
+    seg(xv);
+    i3 = ti3[lk] + (ti3[lk+1] - ti3[lk]) * lu;
+    ix = tix[lk] + (tix[lk+1] - tix[lk]) * lu;
+    dx = (i1 - i2 - ix + nx) / C1;
+    dout = (i3 - i4 + no) / C2;
+  endtask
 
   // one step of DT with the input going from vin0 to vin1
-  task automatic step(input real vin0, input real vin1);
+  task step(input real vin0, input real vin1);
     real kx1, ko1, kx2, ko2;
     if (noise_on) begin
-      nx = $sqrt(SX_W / (2.0 * DT)) * normal();
-      no = $sqrt(SO_W / (2.0 * DT)) * normal();
+      nx = (sx_w > 0.0) ? sx_w * normal() : 0.0;
+      no = (so_w > 0.0) ? so_w * normal() : 0.0;
       for (int k = 0; k < NSEC; k++) begin
-        yx[k] = a_sec[k] * yx[k] + sx_sec * $sqrt(1.0 - a_sec[k] * a_sec[k]) * normal();
-        yo[k] = a_sec[k] * yo[k] + so_sec * $sqrt(1.0 - a_sec[k] * a_sec[k]) * normal();
+        if (!slow[k] || n_step % N_SLOW == 0) begin
+          if (sx_sec > 0.0) yx[k] = a_sec[k] * yx[k] + bx_sec[k] * normal();
+          if (so_sec > 0.0) yo[k] = a_sec[k] * yo[k] + bo_sec[k] * normal();
+        end
         nx = nx + yx[k];
         no = no + yo[k];
       end
+      n_step = n_step + 1;
     end else begin
       nx = 0.0;
       no = 0.0;
     end
-    kx1 = dxdt(vin0, x, vout);
-    ko1 = dodt(x, vout);
-    kx2 = dxdt(vin1, x + DT * kx1, vout + DT * ko1);
-    ko2 = dodt(x + DT * kx1, vout + DT * ko1);
+    deriv(vin0, x, vout);
+    kx1 = dx;
+    ko1 = dout;
+    deriv(vin1, x + DT * kx1, vout + DT * ko1);
+    kx2 = dx;
+    ko2 = dout;
     x = x + DT * (kx1 + kx2) / 2.0;
     vout = vout + DT * (ko1 + ko2) / 2.0;
   endtask

@@ -21,7 +21,7 @@ capacitor, and the SAR searches the code at which its ramp just reaches the refe
                         --ibias_cmp--> comparator      gm_cell + C_R (2.5 pF), chopped at mid-window
  ladder: vcm = vdd/2, vrefp/vrefn = vcm +- vdd/24 (Vref), vip/vin = vcm +- vdd/96 (Vref/4)
  replica plates a,b --> comparator (v(a,b) > vrefp - vrefn) --cmp--> laoris_cal (SAR, 128 kHz)
- laoris_cal --> code[5:0], cal_en, int_rst, chop, done (through kit buffers)
+ laoris_cal --> code[5:0], cal_en, int_rst, chop, done, err (through kit buffers)
 ```
 
 Each gm_cell is G = 20 nS at the calibrated code. The replica integrates Vref/4 for T = 64 clock
@@ -37,20 +37,21 @@ and the clock.
 | comparator | circuits/comparator.spice | continuous-time differential-difference comparator, bootstrapped input wells, reference gates switched off the ladder while off, kit inverter output |
 | ladder | circuits/ladder.spice | rhigh string with decoupled taps (vcm, Vref, Vref/4) |
 | filter, laoris | circuits/filter.spice, circuits/laoris.spice | the levels above |
-| logic | rtl/laoris_cal.sv | the calibration SAR (co-simulated in ngspice with Icarus through d_cosim) |
+| logic | rtl/laoris_cal.sv | the calibration SAR with its reset synchroniser, recalibration, code override and error flag (co-simulated in ngspice with Icarus through d_cosim) |
 
 ## Results
 
-From the whole `signoff run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone,
-2026-12-25, commit d6b2ba1), at the three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
-0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C, passives bcs). "Extracted": the gm_cell is
-simulated as extracted from its layout (every cell of the filter and the replica); dac6, the
-comparator, the ladder and the levels above are schematic, with estimated wire loads.
-"Schematic": no extracted device in the bench.
+The datasheet (docs/datasheet.md) has every figure of the specification with its limit, what it
+was simulated on and the run that made it; this table is its summary, from the whole `signoff
+run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone, CI_RUN), at the three locked
+corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C,
+passives bcs). "Extracted": the gm_cell is simulated as extracted from its layout (every cell of
+the filter and the replica); dac6, the comparator, the ladder and the levels above are schematic,
+with estimated wire loads. "Schematic": no extracted device in the bench.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| calibration time, reset release to done | <= 4 ms | 3.53 | 3.53 | 3.53 | calibration | extracted |
+| calibration time, reset release to done | <= 4 ms | T_TT | T_SS | T_FF | calibration | extracted |
 | calibrated code | 1..62 | 21 | 21 | 19 | calibration | extracted |
 | gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
 | power after calibration | <= 12 uW (tt) | 0.93 | 0.77 | 1.34 | calibration | extracted |
@@ -72,28 +73,32 @@ comparator, the ladder and the levels above are schematic, with estimated wire l
 | dac6 half unit while cal_en = 0 | 1.4-1.72 nA (own) | 1.57 | 1.57 | 1.50 | dac_code | schematic |
 | dac6 pbias against nbias across cal_en | +-0.5 % (own) | -0.02 | -0.01 | -0.20 | dac_code | schematic |
 | largest non-MIM share of a node; tracking spread | <= 5 %; <= 1 % (own) | 4.29; 0.51 | 4.16; 0.39 | 4.58; 0.68 | caps | extracted |
+| SAR bench around the model: failures | 0 | 0 | | | sar | model |
+| reset test: unknown outputs | 0 | 0 | | | reset | RTL |
+| stock OpenROAD flow: routing violations; setup / hold slack, slow and fast, 5 % derate | 0; >= 0 ns | 0; 3904.8 / 0.108 ns | | | flow | routed |
 
 The gm_cell configuration (signoff/gm_cell.toml) passes: DRC clean, LVS match, the cell's DC gain
-as drawn, and its planted layout fault caught. The noise stretch goal is missed at ff_hot. signoff
-notes that the operating points of the startup, gm_code, cmp_lag and cmp_offset benches came from
-ngspice's transient fallback (gmin and source stepping failed), so a node there may float or be
-unsettled; not examined yet.
+as drawn, and its planted layout fault caught. Planted faults caught in CI: a floating CM load
+in the filter (cmfb row), the SAR's window one period short (sar row), and the gm_cell's crossed
+unit (LVS). The noise stretch goal is missed at ff_hot.
 
 Outside CI (each record names its run):
+- The model bench (benches/model.toml, `make model-bench`): model.match_pct -0.142 / -0.125 /
+  -0.075 % at tt / ss_cold / ff_hot (model against the extracted transistors; development runs at
+  commit 58903dd); docs/mismatch-transistor.md (`make mismatch-transistor`, 20 fixed seeds at tt):
+  model.fc_hz 143.5-149.6 Hz on 20 of 20 samples (within 138-162 Hz), sigma 1.08 %, against the whole circuit's own calibration over the same seeds, 143.8-153.1 Hz, sigma 1.74 %. The bench is not in CI (three corners and 20 samples are hours of ngspice), so
+  the rows mismatch_cutoff and model_agreement stand in signoff/pending with these figures.
 - docs/crossings.md (`make crossings`, schematic, 42 points of process x supply x temperature x
   passives and iref +-20 %): the cutoff, THD and noise rows are met at every point; the cutoff
   spans -4.40 % to +0.80 % of 150 Hz (mean -2.1 %), and 11 points miss the design's 3 % budget
   (signoff/pending, cutoff_budget).
-- docs/mismatch-transistor.md (`make mismatch-transistor`, extracted gm_cell, 20 fixed seeds at
-  tt): the whole circuit's calibrated cutoff against the model bench's, sample by sample, with each
-  mismatch contributor's sigma against its budget.
-- The model bench (benches/model.toml) finishes at tt: model.fc_hz 148.52 Hz at code 21,
-  model.match_pct -0.142 % (development run); it is not in CI (three corners and 20 samples are
-  hours of ngspice), so the rows mismatch_cutoff and model_agreement stand in signoff/pending.
+- `make no-clock`: with the SAR never clocked the filter works at code 32 and passes 150 Hz at
+  -1.67 / -1.69 / -1.69 dB (extracted, development runs).
 
-Not built yet, and listed in signoff/pending too: the model's signal path, noise and long records,
-the SAR's logic bench, reset test and OpenROAD flow, two of the four planted faults, the
-datasheet. The last whole run ends SIGNOFF OPEN: nothing is signed off.
+Still open, and listed in signoff/pending with their figures: the two model rows above (outside
+CI), the model's signal path, noise and long records, the planted fault aimed at the model, the
+later 40 Hz range, and the design's own budget lines. The last whole run ends SIGNOFF OPEN:
+nothing is signed off.
 
 ![calibration then a 150 Hz tone](docs/calibration.png)
 
@@ -110,13 +115,17 @@ Two commands, from the project's root:
                   # `signoff run` on every configuration in signoff/, and prints signoff/pending;
                   # fails on SIGNOFF FAIL
 
-Outside CI (long): `make crossings` (the calibrated command over process x supply x temperature x
-passives and iref +-20 %, into docs/crossings.md), `make model-bench` (the model bench
-at tt, about 11 minutes on two cores) and `make mismatch-transistor` (the calibrated command and the
-model bench on 20 seeds at tt, into docs/mismatch-transistor.md; about an hour each on 8 cores).
+Also: `make logic-benches` (the SAR's two Icarus benches) and `make flow` (the SAR through the
+stock OpenROAD flow, about 1.5 min). Outside CI (long): `make crossings` (the calibrated command
+over process x supply x temperature x passives and iref +-20 %, into docs/crossings.md), `make
+model-bench` (the model bench at tt, about 11 minutes on two cores), `make no-clock` (the whole
+circuit with the SAR never clocked, three corners) and `make mismatch-transistor` (the calibrated
+command and the model bench on 20 seeds at tt, into docs/mismatch-transistor.md; about an hour
+each on 8 cores).
 
 The project needs, on the machine: ngspice 45 (with d_cosim and its Icarus bridge), Icarus
-Verilog, yosys with read_slang, Magic and Netgen, Python 3 with NumPy (pytest is installed by `.ci/run`;
+Verilog, yosys with read_slang, Magic and Netgen, OpenROAD with the ORFS flow in `$FLOW_HOME`
+(platform ihp-sg13g2) and KLayout, Python 3 with NumPy (pytest is installed by `.ci/run`;
 matplotlib by `make demo`), the IHP SG13G2 kit under `$PDK_ROOT`, and **`signoff`**, the
 project's sign-off tool, which runs every bench at the typical, slow-cold and fast-hot corners and
 holds each figure to the specification's locked limits (signoff/laoris.limits.toml, an equal
@@ -129,7 +138,9 @@ CI (`.ci/run`, which calls `make test`) took 18 min 35 s on 8 cores on a clean c
 ## Layout of the project
 
 circuits/ (one block a file), layout/ (the gm_cell's Magic script and its make rules), benches/
-(ngspice decks, the calibrated command and its measurement code, the drafted model bench), rtl/
-(the SAR), model/ (the model's rules and its drafted calibration part), signoff/ (configurations,
-locked limits, open items), tests/ (tests of the measurement code, their cases, planted faults),
-docs/ (notes of design failures, review table, plots), .ci/run (CI).
+(ngspice decks, the calibrated command and its measurement code, the model bench, the SAR's
+Icarus benches, the flow bench, plot scripts), rtl/ (the SAR), model/ (the real-number model and
+its rules), flow/ (the SAR's OpenROAD flow script, configuration and constraints), signoff/
+(configurations, locked limits, open items), tests/ (tests of the measurement code, their cases,
+planted faults), docs/ (datasheet, notes of design failures, review table, records, plots),
+.ci/run (CI).

@@ -360,6 +360,17 @@ the model bench's deck e measures (offset, lag, residual) but no run has yet com
 point. Not fixed: trimming C_R would centre the figure but null separate terms against each
 other. Next: the model bench at the crossings' points, then fix each term where it arises. The
 budget line stands in signoff/pending.
+Update (2026-12-25): two more findings. (1) The model bench now measures the window's own gain at
+the model's code (deck w): K_WIN - 1 = +1.17 % at tt, +1.36 % at ss_cold, -1.23 % at ff_hot, with
+the residual at zero input 0.30 / 0.05 / 1.66 % of Vref (development runs at 58903dd): a term that
+changes sign between the corners, so a fixed trim of C_R cannot take it out. (2) The code's step
+bounds what any fix of the other terms can reach. The search truncates and the half unit rounds,
+so the filter's G lands within half a unit of its target, +-50 / code % of G. The crossings
+calibrate at codes 14 to 32: +-3.6 % at code 14 and +-3.3 % at 15, where the 10 bcs points at
+0 C and the iref 120 nA point land, +-1.6 % at 32. So the 3 % budget at every point needs a finer
+step where the code is low (a DAC whose unit covers only the range the corners need, over a fixed
+current, or a seventh bit) as well as the terms above; neither is done, since it changes dac6, the
+replica's range and the untrimmed code 32. The specification's row (+-5 %) holds at every point.
 
 ## 2026-12-24 model bench: deck e's window transient stopped (time step too small)
 Seen: deck e at tt, extracted gm_cell: time step too small at 19.94 us, just before int_rst falls
@@ -418,15 +429,18 @@ Fix: benches/mismatch_compare.py reads a sample's cutoff from its ac deck's own 
 command stopped at a later deck, and lists each such sample with the command's last line
 (docs/mismatch-transistor.md). The model bench runs its samples with one deck at a time.
 
-## 2026-12-25 model bench: first runs at ss_cold and ff_hot stopped (open)
+## 2026-12-25 model bench: first runs at ss_cold and ff_hot stopped (fixed)
 Seen (development runs, extracted gm_cell, one deck at a time, while the 20-sample calibrated run
 shared the cores): at ss_cold deck e stopped at its check "e2: held side not at 0 V (8.1e-14,
 0.000977)": one side of the replica's cell-side hold sat 0.98 mV off against the check's 1 uV; at
 ff_hot deck s ran past its 600 s.
-Cause: not examined yet (the hold's L-C branch at ss_cold; deck s's cost at ff_hot under load).
-Status: open; model_agreement is measured at tt only (signoff/pending).
+Cause: the hold's L-C branch (next note); deck s at ff_hot was not re-examined: it finished in
+the later runs, which did not share the cores with a mismatch run.
+Status: fixed with the next note; the three corners finish (model.match_pct -0.142 / -0.125 /
+-0.075 % at tt / ss_cold / ff_hot, development runs of `signoff sim benches/model.toml model` at
+commit 58903dd, extracted gm_cell).
 
-## 2026-12-25 model bench: mismatch samples stop at its capacitance holds (open)
+## 2026-12-25 model bench: mismatch samples stop at its capacitance holds (fixed)
 Seen: `make mismatch-transistor`'s model run (20 fixed seeds at tt, extracted gm_cell): about half
 of the samples stop inside the bench, most at deck e's check that the held side of a capacitance
 measurement sits at 0 V (residuals from 6 uV to 19 V on a 1 V drive), one with a negative
@@ -436,5 +450,119 @@ The nominal run at tt finishes (model.match_pct -0.142 %).
 Cause: not located. The holds are lossless series L-C branches tuned to one frequency point each,
 with rshunt cancelled on their inner nodes: with a mismatch draw the .ac solution at those points
 is evidently ill-conditioned, since the same branches hold to 1e-13 V in other samples.
-Next: measure the capacitances from both phasors of a two-port drive instead of relying on an
-exact hold. Status: open (signoff/pending, mismatch_cutoff).
+Fix: next note. Status: fixed; the 20-sample record is docs/mismatch-transistor.md.
+
+## 2026-12-25 model bench: replica capacitances from three one-point .ac runs
+Cause of the two notes above: each hold cancels two reactances of about 1e9 Ohm (a 1e-14 F branch
+at 63-100 kHz) and swings its inner node by about 1 MV; in some draws the .ac solution at those
+points misses the cancellation by up to volts. The branches also stayed in deck e's netlist
+(altered to 1e-30 F) through its later transients, and off their own frequency they loaded the
+"free" side: at tt the cell side took 3.3 nA while free, and C_tot read 2.5411 pF.
+Fix: the plates and the replica cell's outputs each go through ammeters and a 1 F DC block (2.5
+uOhm at 63 kHz against the ports' 1 MOhm) to a source that holds the port (ac 0), drives it (ac
++-0.5 V a side), or is let go (block altered to 1e-30 F); three `ac lin 1` runs at 63.1 kHz give
+C_tot (plates driven, cell side free), Cs (cell side driven, plates held) and Cp (plates driven,
+cell side held), each on its own operating point (about 9 s at tt). At tt: C_tot 2.5328 pF, Cs
+19.75 fF, Cp 2.5130 pF, and Cp + Cs against C_tot within 0.0003 % (0.46 % with the L-C holds);
+each port's voltage is checked within 1 uV of its drive. Seeds 7 and 14 of the mismatch run, which
+had stopped in deck e, finish (development runs by hand with the samples' headers: model codes 21
+and 21, model.match_pct -0.138 and -0.151 %).
+
+## 2026-12-25 model bench: the window's own gain and its residual at the model's code
+Seen: in the earlier mismatch record the model's code was one above the transistor calibration's
+in 5 of the 9 samples read (model minus transistor +2.1 to +2.3 %); the analysis of the low cutoff
+(above) had found one window at tt ending 1.05 % above what the cell's DC G and the plates' .ac
+capacitance give. At ff_hot deck e's estimated code, where it measured the residual, was 26
+against the final 19 (the estimate takes a nominal 2.6 pF C_R).
+Cause: the model's ramp used DC G and .ac capacitances only; the window's own gain (the ramp
+moves the cell's outputs, the comparator loads the plates) was not in it, and the residual was
+taken far from the code where the search decides.
+Fix: deck w, in its own ngspice session at the model's first code (DC G and .ac capacitances
+alone): one window at zero input (the residual) and one on the ladder's step; K_WIN, the signal
+part over G_R VQ T / C_R_eff, scales G_R in the model's ramp, and the model runs again with both.
+K_WIN - 1 = +1.17 / +1.36 / -1.23 % and residual 0.30 / 0.05 / 1.66 % of Vref at tt / ss_cold /
+ff_hot (development runs at 58903dd). Two slips on the way: the signal window's transient, run
+after deck e's DC searches in the same session, stopped at time step too small at 511 us on a node
+of the idle filter's G1 cell, while the same window in a fresh session finished (hence a session
+of its own, 1 us maximum step, 51 s at tt); and deck w's first version left the plates held at vcm
+by deck e's 1 mOhm ammeters, so both windows read zero and K_WIN came out 1e-11, which the bench's
+0.9-1.1 check stopped.
+
+## 2026-12-25 SAR: outputs unknown with rst_n low from power-up (design review R23)
+Seen: the new reset bench on the SAR as it was: unknown_outputs = 11 (the ten outputs and err).
+Cause: the reset acted only on an edge of rst_n; with rst_n low from time 0 Icarus sees none, so
+no flop ever took its reset value and the outputs stayed unknown without a clock.
+Fix: rst_n reaches only a two-flop synchroniser (asynchronous assert, synchronous release); the
+outputs take their reset values from the synchroniser's level, and the SAR's own flops reset
+synchronously on it. unknown_outputs = 0 (reset bench). d_cosim now prints one warning at 5 ns
+("output scheduled with impossible delay"): the outputs are known from time 0.
+
+## 2026-12-25 SAR: yosys refused the first form of the synchronised reset
+Seen: read_slang: "polarity of condition doesn't match edge sensitivity" on an always_ff with
+`negedge srst_n` whose if tested srst_n high first.
+Fix: the SAR's reset became synchronous on srst_n; the asynchronous assert reaches the outputs
+through the level select above. `make synth-check` passes.
+
+## 2026-12-25 SAR: an override held through a reset raised cal_en for two cycles
+Seen: while writing the sar bench's override-through-reset case, before any run: ovr_en's
+synchroniser was cleared with the SAR, so after a release the SAR started a search for two cycles
+before it saw ovr_en.
+Fix: recal's and ovr_en's synchronisers are cleared by rst_n itself and run from its release; the
+case shows no edge with cal_en high.
+
+## 2026-12-25 SAR: the calibration ends on edge 454, not 452
+The architecture counts 452 cycles from the first edge after release; with the two-flop
+synchroniser ahead of the SAR, WAIT starts on edge 2, so done rises on edge 454 (3.55 ms at 128
+kHz against the specification's 4 ms). WAIT keeps its 32 cycles with cal_en = 1 for the replica's
+common mode to settle; the search itself (WAIT and six trials) is still 452 cycles. The
+calibration bench reads 3.549 ms at tt (was 3.533 ms).
+
+## 2026-12-25 sar bench: two traps of Icarus 13
+Seen: `case` on a string variable failed ("%cmp/u operand width mismatch", the first item always
+taken); `$isunknown` on a concatenation of the outputs returned true with every bit 0 or 1 (19
+false counts in the schedule case).
+Fix: an if/else chain on the case name; unknown bits tested as (^{...}) === 1'bx.
+
+## 2026-12-25 flow: a path from an input straight to an output missed setup
+Seen: a draft of the SAR with a combinational code override: -0.78 ns setup slack, half a period
+before the inputs and half after the outputs leaving nothing for the path.
+Fix: the outputs get a quarter period (they drive analog switches, which take no clock), leaving a
+quarter for such a path (flow/constraint.sdc); the override is now registered anyway.
+
+## 2026-12-25 flow: the bench read an empty antenna report
+Seen: the flow bench's first run failed: drt_antennas.log is empty when the block is clean.
+Fix: the counts are read from the router's own log, and the report file must still exist.
+
+## 2026-12-25 flow: routing on the platform's tracks took twice as long
+Seen: global and detailed routing 20 + 55 s on the platform's tracks (off the cells' grid, 5 %
+of each layer held back), 7 + 27 s with tracks at 0.48 x 0.42 um and 30 % held back; both clean.
+Fix: flow/make_tracks.tcl and flow/fastroute.tcl (signoff's closing notes for the kit); the flow
+runs in about 1.5 min. Decap cells are left out of FILL_CELLS (their Metal1 reaches past the rails,
+and fill is placed after detailed routing).
+
+## 2026-12-25 model bench: the signal path's DC sweep stalled
+Seen: with X and OUT held by sources, a DC sweep of each cell's input fell through gmin and source
+stepping to the 2 ms transient op every few steps (60-100 s each); it had not finished after about
+270 s (development run, tt).
+Cause: the filter's operating points at cal_en = 0 are found only by the transient op.
+Fix: slow transient ramps (20 V/s) of the held nodes, rising and falling passes averaged, which
+cancels the held node's capacitive current; each cell's G from them agrees with the .ac within
+0.1 % (i1..i4_dc_vs_ac_pct at tt). With gmin and source stepping skipped (`optran 1 0 0`) the
+transient op went to NaN with the holds on, so deck a keeps `optran 1 1 1`.
+
+## 2026-12-25 model bench: .noise did not run after the transient
+Seen: "no data saved for Noise analysis; analysis not run"; the bench exited 1 on its first run.
+Cause: the transient's `save` list carried over to .noise.
+Fix: `save all` before .noise.
+
+## 2026-12-25 model: the signal path in Icarus was too slow
+Seen: case-statement tables in automatic functions cost 200 us of run time a model step.
+Fix: the tables are loaded into arrays once, the step tasks are static, and 1/f noise sections
+below 10 Hz are stepped every 100 steps: 30 us a step without noise.
+
+## 2026-12-25 model records: the code interpolation missed by 2-3.7 %
+Seen: the cutoff at every code with G per DAC unit quadratic through the three nearest measured
+codes missed the codes left out by 2-3.7 %; and the return-to-rest check of the sweeps read a
+point of the next sweep (the synthetic test caught it).
+Fix: log G against log DAC units, a cubic through two measured codes each side: at most 0.58 %
+off at the codes left out (docs/model-records.md); 1 ms rests between the sweeps.

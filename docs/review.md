@@ -13,19 +13,19 @@ cut; their figures below are from the redesign's run where it re-measured them.
 
 | finding | test or run | result |
 |---|---|---|
-| R1 synchroniser latency shortens the window | the RTL's first synchroniser flop takes cmp on the 64th edge after int_rst falls (rtl/laoris_cal.sv); in ngspice with the SAR in d_cosim, a cmp edge 63.5 cycles after int_rst falls is captured and one at 64.5 is not (development deck of the harness, tt, ss_cold, ff_hot); the calibrated cutoff at tt (calibrated.fc_hz) | RTL as stated; the 63.5/64.5-cycle check gave code 31 and 63 (bit 5 cleared only for the earlier edge) in a one-off development run, not kept as a project bench; calibrated cutoff 148.7 Hz at tt (-0.9 %), no 3 % high offset (extracted, signoff run) |
-| R2 truncating SAR | dac6's half unit while cal_en = 0: `dac_code.half_na` (row dac_half_unit); the sar bench placing G between two codes | half unit 1.57 nA tt, 1.57 ss_cold, 1.50 ff_hot against 1.5625 (schematic, signoff run); the sar bench is not built yet (pending sar_bench) |
-| R3 replica offset | the chopped window (circuits/replica.spice); each sample's residual at zero input in the model bench; the mismatch row | chop built and running in every whole-circuit run; residual at zero input 0.30 % of Vref at tt (model bench, extracted, development run), sigma 0.17 % over the 9 samples the model bench read (budget 0.3 %; docs/mismatch-transistor.md) |
-| R4 mismatch budget | the mismatch row (model.fc_hz over 20 samples) and each sigma against its budget | docs/mismatch-transistor.md (20 fixed seeds at tt, extracted, outside CI): model.fc_hz read on 9 of 20 samples (146.0-152.0 Hz, within 138-162), 11 stopped inside the bench; over those 9, cell match G2 G3 / (G4 G_replica) sigma 0.52 % (budget 1.6), comparator offset 0.64 mV (0.7), residual 0.17 % (0.3), C_R,eff / sqrt(C1 C2) 0.12 % (0.1, missed); the transistor calibration over the same seeds 143.8-153.1 Hz, sigma 1.74 %, 20 of 20 within (pending mismatch_cutoff) |
+| R1 synchroniser latency shortens the window | the RTL's first cmp synchroniser flop takes cmp on the 64th edge after int_rst falls (rtl/laoris_cal.sv); the sar bench's window cases: a cmp edge 63.5 and 64.5 cycles after int_rst falls, and one exactly on the capture edge (Icarus, around the model); the planted logic fault sar_window_short (capture on the 63rd edge) must fail the sar row; the calibrated cutoff at tt | sar bench: the 63.5-cycle edge is captured and the 64.5 one is not (codes 21 and 42 on its parameter sets), failures = 0 (signoff sim of the sar bench, development run at 58903dd); with sar_window_short planted 26 of 28 cases fail (development run on a patched copy); calibrated cutoff 148.7 Hz at tt (extracted, signoff run) |
+| R2 truncating SAR | dac6's half unit while cal_en = 0: `dac_code.half_na` (row dac_half_unit); the sar bench placing G exactly between two codes | half unit 1.57 nA tt, 1.57 ss_cold, 1.50 ff_hot against 1.5625 (schematic, signoff run); sar bench's mid_code cases (G crossing the threshold at 21.5, 31.5 and 42.5 codes, tests/cases/sar/): the search ends at 21, 31 and 42 and the half unit rounds them, pass (development run at 58903dd) |
+| R3 replica offset | the chopped window (circuits/replica.spice); each sample's residual at zero input in the model bench (deck w, at the model's code); the mismatch row | chop built and running in every whole-circuit run; residual at zero input 0.30 / 0.05 / 1.66 % of Vref at tt / ss_cold / ff_hot (model bench, extracted, development runs at 58903dd), sigma 0.16 % over 20 samples at tt (budget 0.3 %; docs/mismatch-transistor.md) |
+| R4 mismatch budget | the mismatch row (model.fc_hz over 20 samples) and each sigma against its budget | docs/mismatch-transistor.md (20 fixed seeds at tt, extracted, model bench at 58903dd, outside CI): model.fc_hz read on 20 of 20 samples, 143.5-149.6 Hz, all within 138-162, sigma 1.08 %; cell match G2 G3 / (G4 G_replica) sigma 0.55 % (budget 1.6), comparator offset 0.51 mV (0.7), residual 0.16 % (0.3), C_R,eff / sqrt(C1 C2) 0.125 % (0.1, missed), window gain 0.13 % (no budget); the transistor calibration over the same seeds (earlier run at ceaa1ad, same circuits) 143.8-153.1 Hz, sigma 1.74 %, 20 of 20 within. The row stays pending: its bench is not in CI |
 | R5 DAC range centred too high | gm_code G ratios at every corner (rows gm_tracking_high, gm_tracking_low); the crossings run with iref +-20 % | G(62)/G(22) 1.75 tt, 1.76 ss_cold, 1.68 ff_hot (>= 1.6); G(1)/G(22) 0.42, 0.41, 0.50 (<= 0.66); calibrated codes 21, 21, 19 (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points): codes 14 to 32, 28 at iref 80 nA and 15 at 120 nA, all well inside 1..62 |
 | R6 headroom at ss_cold | gm_code.margin_mv at every corner (row gm_headroom) | margin 145 mV tt, 104 ss_cold, 81 ff_hot (>= 50) (extracted, signoff run) |
-| R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise | replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt; the restarted search runs (startup, tt, first cut, development run); settle_us worst of all nodes 152 tt, 178 ss_cold, 130 ff_hot (extracted, signoff run). The restarted search is not followed to done in any bench |
+| R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise; the sar bench's reset cases (rst_n released at ten phases of the clock, pulses short, long and after done) | startup: replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt (first cut, development run); settle_us worst of all nodes 152 tt, 178 ss_cold, 130 ff_hot (extracted, signoff run). sar bench: every restarted search follows the schedule to done, pass (model, development run at 58903dd) |
 | R8 CMFB measured on a loop not in the filter | cmfb bench: each cmc node broken as built (X, OUT with load, replica with comparator), Blackman's impedance formula | least of the three 75.7 deg tt, 79.3 ss_cold, 73.2 ff_hot (extracted, signoff run); X had 38.5 deg in the first cut and the replica 47.4 deg at ff_hot in the redesign's first CI run: both fixed (design notes) |
 | R9 G4 a negative resistor | calibrated: 1 Hz gain within 1 dB of 0 and phase within 10 deg of 0 before fc is taken (laoris_meas.check_passband, tested) | passband check passed at tt, ss_cold, ff_hot (extracted, signoff run); the check refuses an inverted or latched filter (tests). It does not catch a filter on a false operating point with a normal passband (design notes, second operating point) |
 | R10 comparator bias | dac6's ibias_cmp leg, switched in the comparator; nbias current at one code with cal_en 0 and 1 differs only by the half unit (dac_code) | ibias_cmp leg fixed on dac6's side; nbias current with cal_en 0 and 1 at code 22 differs by the half unit only, 1.57 nA at tt (dac_code, schematic, signoff run); the pbias branch now checked the same way (row dac_pbias_tracking, +-0.5 %): -0.02 % tt, -0.01 ss_cold, -0.20 ff_hot (schematic, signoff run), after a pull-down in the replica's pbias switch was found sinking 2.8 nA at ff_hot with cal_en = 1 only (-7.35 % on this figure; the search ended a code low: design notes) |
 | R11 comparator lag on the ramp | cmp_lag bench at every corner (row cmp_lag) | 1.67 us tt, 1.49 ss_cold, 1.55 ff_hot against 2.5 (schematic, signoff run) |
 | R12 input devices load the nodes | caps bench: each node's capacitance over its MIM units and their spread (rows caps_non_mim, caps_tracking) | largest non-MIM share 4.29 % tt, 4.16 ss_cold, 4.58 ff_hot (<= 5); tracking spread 0.51, 0.39, 0.68 % (<= 1) (extracted, signoff run) |
-| R13 mid-level cmp becomes X | the harness's adc_bridge has one threshold (in_low = in_high = vdd/2), so cmp is 0 or 1 at the capture edge; a sar bench case with cmp at X | bridge as stated; an Icarus case with cmp = X is not built yet (pending sar_bench) |
+| R13 mid-level cmp becomes X | the harness's adc_bridge has one threshold (in_low = in_high = vdd/2), so cmp is 0 or 1 at the capture edge; the sar bench's cases with cmp unknown throughout, unknown around each capture edge, and changing on the capture edge | bridge as stated; no output goes unknown in any of the three cases, pass (sar bench, development run at 58903dd) |
 | R14 cal_en falling shorts nbias | dac6 break-before-make (row dac_break_before_make); filter output CM after done in the calibration run (row done_cm_step) | break-before-make met at every corner (schematic, signoff run); output CM error after done 8.3 mV tt, 16.5 ss_cold, 4.2 ff_hot (<= 20) (extracted, signoff run), after the comparator's turn-off kick was fixed (28.8 mV at tt before, development run; design notes) |
 | S1 cutoff follows G2 G3 / G4 | the model with G1..G4 per sample and the full biquad ("The Laoris model", rule 1) | the model bench measures G1..G4 at the model's code and its neighbours and the model computes the full biquad: at tt (extracted, development run of `signoff sim benches/model.toml model`) G1..G4 = 20.33, 20.33, 40.66, 40.83 nS, model.fc_hz 148.52 Hz against the transistor .ac's 148.73 at code 21 (model.match_pct -0.142 %); the bench runs outside CI (pending mismatch_cutoff) |
 | S2 plate swap reverses cell-side charge | effective C_R counts the cell-side capacitance twice (the replica's header; "The Laoris model", rule 2) | the model bench's deck e measures C_R's plate side (2.521 pF) and cell side (19.7 fF) and the model uses C_R,eff = (Cp + Cs)^2 / Cp = 2.561 pF (tt, extracted, development run); the transistor calibration includes the effect as it is |
@@ -33,12 +33,12 @@ cut; their figures below are from the redesign's run where it re-measured them.
 | R15 noise judged on another figure | calibrated.noise_uvrms is ngspice's inoise_total over 0.5 Hz-1 kHz, out_noise_referred_uvrms printed beside it; measurement tests (known answer, factor 2, garbled input) | inoise_total 482 uVrms tt, 439 ss_cold, 614 ff_hot (<= 800; stretch 500 missed at ff_hot); output noise over the passband gain 90, 85, 115 (extracted, signoff run) |
 | R16 large-signal error nulled at three corners | gm_code.compress_pct at every corner (the replica now integrates Vref/4 on a degeneration that is linear to first order); `make crossings` | compress 0.29 % tt, 0.28 ss_cold, 0.22 ff_hot (<= 0.5) (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points of process x supply x temperature x passives and iref +-20 %): cutoff -4.40 % to +0.80 % of 150 Hz, mean -2.1 %; every point within the row's +-5 %, 11 outside the 3 % budget (pending cutoff_budget; design notes, "the cutoff sits 2-4 % low at most crossings") |
 | R17 S-shaped G moves large signals' cutoff | thd row and its stretch at every corner; the model's long records | THD 0.20 % tt, 0.25 ss_cold, 0.13 ff_hot (< 1.5, stretch 0.5 met) (extracted, signoff run); 0.10-0.32 % at the 42 crossings (schematic); the long records are not built (pending model) |
-| R18 decks draw different mismatch | every deck of the calibrated command starts with the same top instance (benches/calibrated/top_dut.inc); `make mismatch-transistor` | the decks as stated; docs/mismatch-transistor.md compares each sample's transistor calibration with the model bench's: on the 9 samples both read, the model's code equals the transistor's in 5 (cutoffs within 0.32 %) and is one code higher in 4 (+2.1 to +2.3 %); model.match_pct -0.12 to -0.19 % (model against the transistor .ac at the model's code) |
-| R19 rst_n released asynchronously | the reset synchroniser in the RTL; the Icarus reset test; a sar bench case | not built yet (pending logic_reset, sar_reset, sar_bench) |
+| R18 decks draw different mismatch | every deck of the calibrated command and of the model bench starts with the same top instance, and the model bench checks drawn widths across its decks; `make mismatch-transistor` | the decks as stated; docs/mismatch-transistor.md: the model's code equals the transistor calibration's in 15 of 20 samples (cutoffs within 0.32 %), one above in 2 and one below in 3 (+-2.2 to 2.6 %: samples whose window ends within a fraction of a percent of the threshold); model.match_pct -0.11 to -0.21 % (model against the transistor .ac at the model's code) |
+| R19 rst_n released asynchronously | the two-flop reset synchroniser in the RTL (asynchronous assert, synchronous release); the Icarus reset test; the sar bench's release-phase cases | built; reset: unknown_outputs = 0; sar: failures = 0 (signoff sim, development runs at 58903dd). Done now rises on edge 454 after release (the architecture's 452 plus the synchroniser's two edges; design notes) |
 | R20 comparator offset never simulated | cmp_offset bench, 20 mismatch samples at tt (row cmp_offset) | offset sigma 0.38 mV (<= 0.7) (schematic, signoff run); per-sample offset in the model bench (deck e, whole top netlist): sigma 0.64 mV over the 9 samples it read (docs/mismatch-transistor.md, extracted), against 0.38 mV in the comparator alone; the difference is not examined yet |
 | R21 two documentation folders | one docs/ folder; the second review's cases in docs/review.md | done: doc/ removed, its cases below |
-| R22 cells' own G mismatch sets the cutoff spread | gm_match: five cells on one dac6 at code 21, 20 samples at tt (row gm_match); the mismatch row; `make mismatch-transistor` | one cell's G sigma 0.42 % (<= 0.8) (extracted, signoff run); whole circuit over 20 seeds at tt (docs/mismatch-transistor.md, extracted): calibrated cutoff sigma 1.74 %, -4.1 to +2.1 % of 150 Hz, against 6.9 % sigma and -11.5 to +16.6 % in the first cut; the mismatch row itself is measured outside CI only (pending mismatch_cutoff) |
-| R23 no clock leaves the SAR unknown | the Icarus reset test with no clock; a whole-circuit run with no clock | not built yet (pending logic_reset, sar_reset) |
+| R22 cells' own G mismatch sets the cutoff spread | gm_match: five cells on one dac6 at code 21, 20 samples at tt (row gm_match); the mismatch row; `make mismatch-transistor` | one cell's G sigma 0.42 % (<= 0.8) (extracted, signoff run); whole circuit over 20 seeds at tt (docs/mismatch-transistor.md, extracted): calibrated cutoff sigma 1.74 % (transistor) and 1.08 % (model), -4.1 to +2.1 % of 150 Hz, against 6.9 % sigma and -11.5 to +16.6 % in the first cut; the mismatch row is measured outside CI only (pending mismatch_cutoff) |
+| R23 no clock leaves the SAR unknown | the Icarus reset test (rst_n low from time 0, every input unknown, no clock, then released with the clock still stopped); the sar bench's no-clock case; a whole-circuit run with no clock (`make no-clock`) | reset test on the earlier RTL: 11 unknown outputs (design notes); now 0; sar no-clock case pass (development runs at 58903dd); whole circuit with no clock (benches/no_clock.spice): code 32, cal_en and done low, gain at 150 Hz -1.67 / -1.69 / -1.69 dB at tt / ss_cold / ff_hot (extracted, development runs of `make no-clock`'s bench at 58903dd) |
 
 ## Cases from the second review of the plan
 

@@ -1,0 +1,156 @@
+# Laoris datasheet
+
+Self-calibrating second-order gm-C low-pass filter, 150 Hz, for the ECG channel of a wearable patch
+chip. IHP SG13G2, sg13_lv devices, 1.08-1.32 V, 0-70 C. Status: not signed off: the last whole
+`signoff run signoff/laoris.toml` ends SIGNOFF OPEN (see "Open items").
+
+Every figure below names the run that made it and says what it was simulated on:
+- **extracted**: the gm_cell as extracted from its layout (every cell of the filter and the
+  replica); dac6, the comparator, the ladder and the levels above as schematic with estimated wire
+  loads;
+- **schematic**: no extracted device in the bench;
+- **model**: the real-number model (model/laoris_model.sv) on parameters that the model bench
+  measured on the transistors at that corner or sample.
+
+The three locked corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot
+(ff, 1.32 V, 70 C, passives bcs).
+
+## What it is
+
+A fully differential Butterworth biquad of four transconductors (G1, G2, G3 = two cells, G4 = two
+cells) on two MIM capacitors, C1 = C2 = 30 pF. Each transconductor is a nanosiemens OTA built by
+current division and cancellation (M : 1 : N = 8 : 16 : 1) with a MOS degeneration cell and its own
+differential-difference CMFB ("A low power low transconductance OTA in 180 nm CMOS process for
+biomedical applications", Kumar, Sharma and Singh). A 6-bit PMOS current DAC biases every OTA from
+one code. At every power-up a replica of the same OTA integrates a quarter of the reference
+Vref = vdd/12 onto C_R = 2.5 pF for 64 clock periods, a continuous-time comparator judges the ramp
+against Vref, and a SAR sets the code where the ramp just reaches it: G = 4 C_R / T, so the cutoff
+is set by C1 : C_R and the clock. After the search the replica and the comparator are off and the
+DAC adds half a unit, so the truncating search rounds.
+
+## Pins
+
+Analog block `laoris` (circuits/laoris.spice) and its logic `laoris_cal` (rtl/laoris_cal.sv).
+
+| pin | dir | what |
+|---|---|---|
+| vdd, vss | supply | 1.08-1.32 V |
+| inp, inn | in | signal from the ECG preamplifier (characterised through 10 kOhm a side, CM vdd/2) |
+| outp, outn | out | filtered signal, CM vdd/2 (characterised into 0.5 pF a side) |
+| iref | in | bias: a 100 nA sink from the chip (+-20 % characterised outside CI) |
+| b5..b0 | in (from logic) | the DAC code, through the chip's buffers |
+| cal_en, int_rst, chop | in (from logic) | replica and comparator on, replica reset, chop phase |
+| cmp | out (to logic) | the comparator's decision |
+| clk | logic in | 128 kHz; only the rising edge is used |
+| rst_n | logic in | asynchronous assert, released through a two-flop synchroniser |
+| recal | logic in | a rising edge held for one clock period reruns the search without a reset |
+| ovr_en, ovr_code[5:0] | logic in | test override: code = ovr_code, replica and comparator off |
+| code[5:0], cal_en, int_rst, chop | logic out | to the analog block |
+| done | logic out | the search has ended; code held |
+| err | logic out | the search ended at code 0 or 63 (comparator stuck) |
+
+## Supply, bias and clock
+
+vdd 1.08-1.32 V, 0-70 C, iref 100 nA (sink), clock 128 kHz. With no clock the logic holds code 32
+and cal_en = 0 from the reset level alone, so the filter works untrimmed (below).
+
+## Calibration timing
+
+Edge 0 is the first rising clock edge after rst_n rises. The synchroniser passes the release on
+edges 0 and 1; WAIT (cal_en = 1, int_rst = 1: bias, ladder and replica CM settle) runs 32 cycles
+from edge 2; then six trials of RESET 4, RAMP 64 (chop swaps at 32) and RESOLVE 2 cycles; cmp is
+taken on the 64th edge after int_rst falls. done rises on edge 454: 3.55 ms at 128 kHz (limit 4
+ms). recal reruns the search (done 452 edges after the request is taken); ovr_en holds the SAR idle
+with code = ovr_code.
+
+![calibration then a 150 Hz tone](calibration.png)
+
+The replica's plates through the six trials and the filter's output after done (calibration deck
+at tt, extracted; development run of commit 082df12's netlists, drawn by benches/plot_calibration.py;
+`make demo` draws the same).
+
+## Figures of the specification
+
+From the whole `signoff run signoff/laoris.toml` in CI (`.ci/run` on a clean clone), RUN_CI.
+
+| row | limit | tt | ss_cold | ff_hot | bench | on |
+|---|---|---|---|---|---|---|
+| calibration time, reset release to done | <= 4 ms | T_TT | T_SS | T_FF | calibration | extracted |
+| calibrated code | 1..62 | 21 | 21 | 19 | calibration | extracted |
+| gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
+| -3 dB cutoff at the calibrated code | 150 Hz +-5 % | 148.7 | 148.4 | 144.8 | calibrated | extracted |
+| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.20 | 0.25 | 0.13 | calibrated | extracted |
+| input-referred noise (.noise inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibrated | extracted |
+| CMFB phase margin, least of X, OUT and the replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
+| power after calibration | <= 12 uW at tt | 0.93 | 0.77 | 1.34 | calibration | extracted |
+| start-up, worst output CM settling | <= 250 us | 152 | 178 | 130 | startup | extracted |
+| SAR bench around the model (sar.failures) | 0 | 0 | | | sar | model (the bench's own parameter sets) |
+| reset test, unknown outputs | 0 | 0 | | | reset | RTL (Icarus) |
+| SAR through the stock flow: routing violations | 0 | 0 | | | flow | routed (OpenROAD) |
+| worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 3904.8 / 0.108 | | | flow | routed (OpenROAD) |
+
+The noise is ngspice's .noise at the calibrated code with the clock stopped; the circuit is not
+clocked after done, so no periodic noise is left out. The stretch goal for noise (500 uVrms) is
+missed at ff_hot.
+
+### The model against the transistors
+
+| row | limit | tt | ss_cold | ff_hot | on |
+|---|---|---|---|---|---|
+| model_agreement: model cutoff against the transistor .ac at the same code | +-3 % | -0.142 | -0.125 | -0.075 | model |
+| the model's own calibration: code; cutoff | | 21; 148.5 Hz | 21; 148.2 Hz | 19; 144.7 Hz | model |
+| mismatch_cutoff: model.fc_hz over 20 fixed seeds at tt | 138-162 Hz every sample | 143.5-149.6 Hz, 20 of 20, sigma 1.08 % | | | model |
+
+From development runs of the model bench (`signoff sim benches/model.toml model`, commit 58903dd,
+extracted gm_cell; the 20 samples in docs/mismatch-transistor.md); the bench is outside CI (three corners and 20 samples are hours of ngspice), so
+both rows stand in signoff/pending with these figures.
+
+![response at the three corners](response.png)
+
+The calibrated response at each corner: the model's biquad on the G1..G4, gX, C1 and C2 that the
+model bench measured on the transistors at the model's code (model), with the transistor .ac's -3
+dB point as a dot (extracted); drawn by benches/plot_datasheet.py from those model bench runs.
+
+![mismatch](mismatch_hist.png)
+
+The model bench over 20 fixed seeds at tt (model; docs/mismatch-transistor.md, drawn by
+benches/plot_datasheet.py): the model's calibrated cutoff and the transistor .ac at the model's
+code, sample by sample. The whole circuit's own calibration over the same seeds (schematic logic,
+extracted gm_cell, run at commit ceaa1ad with the same circuits): 143.8-153.1 Hz, sigma 1.74 %.
+
+The model's signal path (large-signal tables, node offsets, seeded noise from .noise) carries an
+ECG-like record of 12 s and the cutoff at every code at each corner: docs/model-records.md (model,
+on parameters from the extracted transistors; `make model-records`).
+
+## Untrimmed cutoff
+
+At code 32 (no clock, or before calibration), from the calibrated command's .ac at code 32 in the
+same CI run (extracted): 185.3 Hz at tt, 184.9 at ss_cold, 184.8 at ff_hot. Reported, not gated.
+The whole circuit with the SAR never clocked (`make no-clock`, benches/no_clock.spice; the clock
+makes one pulse while rst_n is low and none after): code 32 (b5 high, b4..b0 low), cal_en and
+done low, and a 150 Hz tone of 100 mVpp passes at -1.67 dB at tt, -1.69 dB at ss_cold and -1.69
+dB at ff_hot (peak-to-peak ratio on the last of three periods), 1.09 / 0.90 / 1.57 uW (extracted;
+development runs of `signoff sim benches/no_clock.toml no_clock` at commit 58903dd's netlists).
+
+## Outside the three corners
+
+`make crossings` (docs/crossings.md, schematic, 42 points of process x supply x temperature x
+passives and iref +-20 %): the cutoff, THD and noise rows are met at every point; the cutoff spans
+-4.40 % to +0.80 % of 150 Hz. The design's own 3 % budget is missed at 11 points (open item
+cutoff_budget: the code's half-unit step alone is +-3.6 % at code 14, where the bcs points at 0 C
+calibrate).
+
+## Open items
+
+signoff/pending lists what is not met or not built, each with its figure; CI prints it. In short:
+the model bench's two rows are measured outside CI only; the model's signal path, noise and long
+records; the planted fault aimed at the model; the later 40 Hz range; and the design's own budget
+lines (cutoff budget, the cell's linear range, its flicker corner, a possible second bias point,
+operating-point fallbacks, leakage with bias off).
+
+## Layout
+
+![gm_cell layout](gm_cell_layout.png)
+
+The gm_cell with its CMFB as drawn (layout/gm_cell.tcl, Magic, from the kit's device generators):
+DRC clean and LVS match in signoff/gm_cell.toml (same CI run).
