@@ -41,7 +41,9 @@ Spn   xip.xrep.outn pre swc 0 spre
 .control
 set num_threads=1
 save v(vdd) v(cal_en) v(int_rst) v(xip.vcm) v(xip.xfilt.xp) v(xip.xfilt.xn) v(outp) v(outn) v(xip.xrep.outp) v(xip.xrep.outn)
-tran 0.2u 1m 0 1u
+* tstop 1.1 ms: after the second release (0.7 ms) cal_en rises two clock edges later (the reset
+* synchroniser), and int_rst falls 36 cycles after that, at about 1.0 ms
+tran 0.2u 1.1m 0 1u
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 set vhv = "$&vh"
 meas tran tcal1 when v(cal_en)=$vhv rise=1

@@ -566,3 +566,12 @@ codes missed the codes left out by 2-3.7 %; and the return-to-rest check of the 
 point of the next sweep (the synthetic test caught it).
 Fix: log G against log DAC units, a cubic through two measured codes each side: at most 0.58 %
 off at the codes left out (docs/model-records.md); 1 ms rests between the sweeps.
+
+## 2026-12-25 startup bench: the second search's first ramp fell after tstop
+Seen: the clean-clone CI run of commit b971209: startup gave no value at any corner ("measure tend2
+... out of interval").
+Cause: with the reset synchroniser, cal_en rises two clock edges after each release, so after the
+bench's second release (0.7 ms) int_rst falls at 1.0004 ms, past the deck's 1 ms; the SAR's port
+change had been checked with the calibration bench only.
+Fix: tstop 1.1 ms. settle_us 151.9 / 175.9 / 145.1 us at tt / ss_cold / ff_hot (extracted,
+development run of the startup bench).

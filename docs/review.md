@@ -75,3 +75,15 @@ Held for the plan. Status: fixed in the design. int_rst shorts a to b and outp t
 nothing to vcm (circuits/replica.spice), so the cell's own CMFB holds the common mode through
 WAIT and RESET; the start-up bench presets the replica's outputs to either rail and measures the
 CMFB bringing them to vcm after cal_en rises.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff's fault check applies to a copy of the project
+(its first lines say it is a deliberate test bug), with the check that must fail.
+
+| fault | slip | caught by | figures |
+|---|---|---|---|
+| cmfb_load_floating | X's two grounded CM load capacitors wired between xp and xn | the cmfb row (signoff/laoris.toml) | caught in the signoff run |
+| gm_cell_crossed_unit | a crossed connection in the gm_cell's common-centroid array (layout) | LVS (signoff/gm_cell.toml) | caught in the signoff run |
+| sar_window_short | the SAR's RAMP counter ends at 62: cmp taken on the 63rd edge, one period short of the window (design review R1) | the sar row | 26 of 28 sar cases fail (development run on a patched copy at 58903dd); caught in the signoff run |
+| replica_cr_untrimmed | C_R's trimmed second unit drawn at full size: C_R about 7 % large | the caps_tracking row in CI (frac_spread 7.13 / 7.13 / 7.26 % against 1 %, development run on a patched copy); aimed at the model | the model bench on the patched copy at tt (development run at 58903dd, extracted): code 24 instead of 21, model.fc_hz 159.01 Hz instead of 148.52 (+7.1 %), the transistor .ac there 159.21 Hz, model.match_pct -0.124 %. The model bench is outside CI, so CI catches the slip by the caps row |
