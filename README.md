@@ -43,7 +43,7 @@ and the clock.
 
 The datasheet (docs/datasheet.md) has every figure of the specification with its limit, what it
 was simulated on and the run that made it; this table is its summary, from the whole `signoff
-run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone, CI_RUN), at the three locked
+run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone, 2026-12-25, commit f9778ee), at the three locked
 corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C,
 passives bcs). "Extracted": the gm_cell is simulated as extracted from its layout (every cell of
 the filter and the replica); dac6, the comparator, the ladder and the levels above are schematic,
@@ -51,7 +51,7 @@ with estimated wire loads. "Schematic": no extracted device in the bench.
 
 | figure | limit | tt | ss_cold | ff_hot | bench | netlist |
 |---|---|---|---|---|---|---|
-| calibration time, reset release to done | <= 4 ms | T_TT | T_SS | T_FF | calibration | extracted |
+| calibration time, reset release to done | <= 4 ms | 3.55 | 3.55 | 3.55 | calibration | extracted |
 | calibrated code | 1..62 | 21 | 21 | 19 | calibration | extracted |
 | gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
 | power after calibration | <= 12 uW (tt) | 0.93 | 0.77 | 1.34 | calibration | extracted |
@@ -62,7 +62,7 @@ with estimated wire loads. "Schematic": no extracted device in the bench.
 | input-referred noise (inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibrated | extracted |
 | output noise over the passband gain, for reference | none | 90 | 85 | 115 | calibrated | extracted |
 | CMFB phase margin, least of X, OUT, replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
-| start-up, worst output CM settling | <= 250 us | 152 | 178 | 130 | startup | extracted |
+| start-up, worst output CM settling | <= 250 us | 152 | 176 | 145 | startup | extracted |
 | gm_cell G at code 22 | none | 20.8 nS | 22.8 nS | 19.1 nS | gm_code | extracted |
 | G(62)/G(22), G(1)/G(22) | >= 1.6, <= 0.66 (own) | 1.75, 0.42 | 1.76, 0.41 | 1.69, 0.50 | gm_code | extracted |
 | replica's compression at Vref/4 | <= 0.5 % (own) | 0.29 | 0.28 | 0.22 | gm_code | extracted |
@@ -79,26 +79,32 @@ with estimated wire loads. "Schematic": no extracted device in the bench.
 
 The gm_cell configuration (signoff/gm_cell.toml) passes: DRC clean, LVS match, the cell's DC gain
 as drawn, and its planted layout fault caught. Planted faults caught in CI: a floating CM load
-in the filter (cmfb row), the SAR's window one period short (sar row), and the gm_cell's crossed
-unit (LVS). The noise stretch goal is missed at ff_hot.
+in the filter (cmfb row), an untrimmed C_R unit that moves the model's cutoff by +7.1 % (caps
+row), the SAR's window one period short (sar row), and the gm_cell's crossed unit (LVS). The
+noise stretch goal is missed at ff_hot.
 
 Outside CI (each record names its run):
 - The model bench (benches/model.toml, `make model-bench`): model.match_pct -0.142 / -0.125 /
   -0.075 % at tt / ss_cold / ff_hot (model against the extracted transistors; development runs at
   commit 58903dd); docs/mismatch-transistor.md (`make mismatch-transistor`, 20 fixed seeds at tt):
-  model.fc_hz 143.5-149.6 Hz on 20 of 20 samples (within 138-162 Hz), sigma 1.08 %, against the whole circuit's own calibration over the same seeds, 143.8-153.1 Hz, sigma 1.74 %. The bench is not in CI (three corners and 20 samples are hours of ngspice), so
-  the rows mismatch_cutoff and model_agreement stand in signoff/pending with these figures.
+  model.fc_hz 143.5-149.6 Hz on 20 of 20 samples (within 138-162 Hz), sigma 1.08 %, against the
+  whole circuit's own calibration over the same seeds, 143.8-153.1 Hz, sigma 1.74 %; and
+  docs/model-records.md (`make model-records`): an ECG-like record through the model's signal
+  path against an ideal Butterworth, and the cutoff at every code. The bench is not in CI (three
+  corners and 20 samples are hours of ngspice), so the rows mismatch_cutoff and model_agreement
+  stand in signoff/pending with these figures.
 - docs/crossings.md (`make crossings`, schematic, 42 points of process x supply x temperature x
   passives and iref +-20 %): the cutoff, THD and noise rows are met at every point; the cutoff
   spans -4.40 % to +0.80 % of 150 Hz (mean -2.1 %), and 11 points miss the design's 3 % budget
   (signoff/pending, cutoff_budget).
 - `make no-clock`: with the SAR never clocked the filter works at code 32 and passes 150 Hz at
   -1.67 / -1.69 / -1.69 dB (extracted, development runs).
+- `signoff run signoff/laoris.toml --release`, run once (docs/release-run.md): SIGNOFF FAIL on
+  the two rows of the model bench alone, which the configuration cannot run; no release is cut.
 
 Still open, and listed in signoff/pending with their figures: the two model rows above (outside
-CI), the model's signal path, noise and long records, the planted fault aimed at the model, the
-later 40 Hz range, and the design's own budget lines. The last whole run ends SIGNOFF OPEN:
-nothing is signed off.
+CI), the later 40 Hz range, and the design's own budget lines. The last whole run ends SIGNOFF
+OPEN: nothing is signed off.
 
 ![calibration then a 150 Hz tone](docs/calibration.png)
 
@@ -132,8 +138,9 @@ holds each figure to the specification's locked limits (signoff/laoris.limits.to
 copy of the locked file). Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-CI (`.ci/run`, which calls `make test`) took 18 min 35 s on 8 cores on a clean clone
-(2026-12-25, commit d6b2ba1); the table above is from that run.
+CI (`.ci/run`, which calls `make test`) took 20 min 9 s (1209 s) on 8 cores on a clean clone
+(2026-12-25, commit f9778ee): SIGNOFF PASS gm_cell, SIGNOFF OPEN laoris (only the two rows of
+signoff/pending that its configuration cannot run fail); the table above is from that run.
 
 ## Layout of the project
 

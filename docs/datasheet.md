@@ -71,11 +71,12 @@ at tt, extracted; development run of commit 082df12's netlists, drawn by benches
 
 ## Figures of the specification
 
-From the whole `signoff run signoff/laoris.toml` in CI (`.ci/run` on a clean clone), RUN_CI.
+From the whole `signoff run signoff/laoris.toml` in CI (`.ci/run` on a clean clone, 2026-12-25,
+commit f9778ee, 20 min 9 s on 8 cores).
 
 | row | limit | tt | ss_cold | ff_hot | bench | on |
 |---|---|---|---|---|---|---|
-| calibration time, reset release to done | <= 4 ms | T_TT | T_SS | T_FF | calibration | extracted |
+| calibration time, reset release to done | <= 4 ms | 3.55 | 3.55 | 3.55 | calibration | extracted |
 | calibrated code | 1..62 | 21 | 21 | 19 | calibration | extracted |
 | gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
 | -3 dB cutoff at the calibrated code | 150 Hz +-5 % | 148.7 | 148.4 | 144.8 | calibrated | extracted |
@@ -83,15 +84,16 @@ From the whole `signoff run signoff/laoris.toml` in CI (`.ci/run` on a clean clo
 | input-referred noise (.noise inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibrated | extracted |
 | CMFB phase margin, least of X, OUT and the replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
 | power after calibration | <= 12 uW at tt | 0.93 | 0.77 | 1.34 | calibration | extracted |
-| start-up, worst output CM settling | <= 250 us | 152 | 178 | 130 | startup | extracted |
+| start-up, worst output CM settling | <= 250 us | 152 | 176 | 145 | startup | extracted |
 | SAR bench around the model (sar.failures) | 0 | 0 | | | sar | model (the bench's own parameter sets) |
 | reset test, unknown outputs | 0 | 0 | | | reset | RTL (Icarus) |
 | SAR through the stock flow: routing violations | 0 | 0 | | | flow | routed (OpenROAD) |
 | worst setup / hold slack, slow and fast, 5 % derate | >= 0 ns | 3904.8 / 0.108 | | | flow | routed (OpenROAD) |
 
-The noise is ngspice's .noise at the calibrated code with the clock stopped; the circuit is not
-clocked after done, so no periodic noise is left out. The stretch goal for noise (500 uVrms) is
-missed at ff_hot.
+The noise is ngspice's .noise at the calibrated code. After done no analog switch moves (cal_en,
+int_rst and chop are static), so the filter is a time-invariant circuit there and .noise applies;
+the logic's own switching noise on the supply is not simulated. The stretch goal for noise (500
+uVrms) is missed at ff_hot.
 
 ### The model against the transistors
 
@@ -102,8 +104,9 @@ missed at ff_hot.
 | mismatch_cutoff: model.fc_hz over 20 fixed seeds at tt | 138-162 Hz every sample | 143.5-149.6 Hz, 20 of 20, sigma 1.08 % | | | model |
 
 From development runs of the model bench (`signoff sim benches/model.toml model`, commit 58903dd,
-extracted gm_cell; the 20 samples in docs/mismatch-transistor.md); the bench is outside CI (three corners and 20 samples are hours of ngspice), so
-both rows stand in signoff/pending with these figures.
+extracted gm_cell; the 20 samples in docs/mismatch-transistor.md); the bench is outside CI (three
+corners and 20 samples are hours of ngspice), so both rows stand in signoff/pending with these
+figures.
 
 ![response at the three corners](response.png)
 
@@ -142,11 +145,15 @@ calibrate).
 
 ## Open items
 
-signoff/pending lists what is not met or not built, each with its figure; CI prints it. In short:
-the model bench's two rows are measured outside CI only; the model's signal path, noise and long
-records; the planted fault aimed at the model; the later 40 Hz range; and the design's own budget
-lines (cutoff budget, the cell's linear range, its flicker corner, a possible second bias point,
-operating-point fallbacks, leakage with bias off).
+signoff/pending lists what is still open, each with its figure; CI prints it. In short: the model
+bench's two rows (mismatch_cutoff, model_agreement) are met but measured outside CI only; the
+later 40 Hz range is not built; and the design's own budget lines are missed or not yet examined
+(the 3 % cutoff budget, the cell's linear range, its flicker corner, a possible second bias
+point, operating-point fallbacks, leakage with bias off). Four planted faults (a floating CM load
+in the filter, an untrimmed C_R unit, the SAR's window one period short, a crossed unit in the
+gm_cell's layout) are each caught in the CI run (review table, "Planted faults"). The release
+bars: `signoff run signoff/laoris.toml --release`, run once (docs/release-run.md), ends SIGNOFF
+FAIL on those two rows alone; no release is cut.
 
 ## Layout
 

@@ -6,7 +6,7 @@ of the review of the first cut (R15-R23): the test or run that would show it, an
 gave. Figures are ngspice on the transistor netlists, from the runs named: "extracted" where the
 bench simulates the gm_cell as extracted from its layout (every bench with a gm_cell in it since
 the redesign), "schematic" otherwise; "not run" means exactly that. "signoff run" is the whole run
-of the project's configuration in CI (`.ci/run` on a clean clone, 2026-12-25, commit d6b2ba1)
+of the project's configuration in CI (`.ci/run` on a clean clone, 2026-12-25, commit f9778ee)
 unless an older run is named; "development run" is a single `signoff sim` of one bench at one
 corner, or a plain ngspice deck where said. Rows R1-R14 and S1-S3 were first filled on the first
 cut; their figures below are from the redesign's run where it re-measured them.
@@ -19,7 +19,7 @@ cut; their figures below are from the redesign's run where it re-measured them.
 | R4 mismatch budget | the mismatch row (model.fc_hz over 20 samples) and each sigma against its budget | docs/mismatch-transistor.md (20 fixed seeds at tt, extracted, model bench at 58903dd, outside CI): model.fc_hz read on 20 of 20 samples, 143.5-149.6 Hz, all within 138-162, sigma 1.08 %; cell match G2 G3 / (G4 G_replica) sigma 0.55 % (budget 1.6), comparator offset 0.51 mV (0.7), residual 0.16 % (0.3), C_R,eff / sqrt(C1 C2) 0.125 % (0.1, missed), window gain 0.13 % (no budget); the transistor calibration over the same seeds (earlier run at ceaa1ad, same circuits) 143.8-153.1 Hz, sigma 1.74 %, 20 of 20 within. The row stays pending: its bench is not in CI |
 | R5 DAC range centred too high | gm_code G ratios at every corner (rows gm_tracking_high, gm_tracking_low); the crossings run with iref +-20 % | G(62)/G(22) 1.75 tt, 1.76 ss_cold, 1.68 ff_hot (>= 1.6); G(1)/G(22) 0.42, 0.41, 0.50 (<= 0.66); calibrated codes 21, 21, 19 (extracted, signoff run); crossings run (docs/crossings.md, schematic, 42 points): codes 14 to 32, 28 at iref 80 nA and 15 at 120 nA, all well inside 1..62 |
 | R6 headroom at ss_cold | gm_code.margin_mv at every corner (row gm_headroom) | margin 145 mV tt, 104 ss_cold, 81 ff_hot (>= 50) (extracted, signoff run) |
-| R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise; the sar bench's reset cases (rst_n released at ten phases of the clock, pulses short, long and after done) | startup: replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt (first cut, development run); settle_us worst of all nodes 152 tt, 178 ss_cold, 130 ff_hot (extracted, signoff run). sar bench: every restarted search follows the schedule to done, pass (model, development run at 58903dd) |
+| R7 replica and comparator start at cal_en | startup bench: replica preset to vdd, then to vss during a second rst_n pulse in the middle of the search, settling measured after each cal_en rise; the sar bench's reset cases (rst_n released at ten phases of the clock, pulses short, long and after done) | startup: replica within 20 mV of vcm 36 us (from vdd) and 20 us (from vss) after cal_en at tt (first cut, development run); settle_us worst of all nodes 152 tt, 176 ss_cold, 145 ff_hot (extracted, signoff run). sar bench: every restarted search follows the schedule to done, pass (model, development run at 58903dd) |
 | R8 CMFB measured on a loop not in the filter | cmfb bench: each cmc node broken as built (X, OUT with load, replica with comparator), Blackman's impedance formula | least of the three 75.7 deg tt, 79.3 ss_cold, 73.2 ff_hot (extracted, signoff run); X had 38.5 deg in the first cut and the replica 47.4 deg at ff_hot in the redesign's first CI run: both fixed (design notes) |
 | R9 G4 a negative resistor | calibrated: 1 Hz gain within 1 dB of 0 and phase within 10 deg of 0 before fc is taken (laoris_meas.check_passband, tested) | passband check passed at tt, ss_cold, ff_hot (extracted, signoff run); the check refuses an inverted or latched filter (tests). It does not catch a filter on a false operating point with a normal passband (design notes, second operating point) |
 | R10 comparator bias | dac6's ibias_cmp leg, switched in the comparator; nbias current at one code with cal_en 0 and 1 differs only by the half unit (dac_code) | ibias_cmp leg fixed on dac6's side; nbias current with cal_en 0 and 1 at code 22 differs by the half unit only, 1.57 nA at tt (dac_code, schematic, signoff run); the pbias branch now checked the same way (row dac_pbias_tracking, +-0.5 %): -0.02 % tt, -0.01 ss_cold, -0.20 ff_hot (schematic, signoff run), after a pull-down in the replica's pbias switch was found sinking 2.8 nA at ff_hot with cal_en = 1 only (-7.35 % on this figure; the search ended a code low: design notes) |
