@@ -466,7 +466,10 @@ cell side held), each on its own operating point (about 9 s at tt). At tt: C_tot
 19.75 fF, Cp 2.5130 pF, and Cp + Cs against C_tot within 0.0003 % (0.46 % with the L-C holds);
 each port's voltage is checked within 1 uV of its drive. Seeds 7 and 14 of the mismatch run, which
 had stopped in deck e, finish (development runs by hand with the samples' headers: model codes 21
-and 21, model.match_pct -0.138 and -0.151 %).
+and 21, model.match_pct -0.138 and -0.151 %). In the 20-sample run at commit 58903dd every sample finishes,
+including seed 17, which had stopped at the check of the replica's G through nbias against its
+direct measurement (2.8 % off); that stop was not reproduced by itself, so its cause is not
+located.
 
 ## 2026-12-25 model bench: the window's own gain and its residual at the model's code
 Seen: in the earlier mismatch record the model's code was one above the transistor calibration's
