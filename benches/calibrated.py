@@ -119,17 +119,31 @@ def main():
     lines = [lm.read_figure(cal, "b%d_v" % k) for k in range(5, -1, -1)]
     code = lm.code_from_lines(lines, vdd)
     print("code = %d" % code)
+    for k, m in enumerate(lm.trial_margins(cal), 1):
+        print("trial%d_margin_mv = %.5g" % (k, m))
 
     jobs = {"ac": ("ac.spice", code), "ac32": ("ac.spice", 32), "thd": ("thd.spice", code),
             "noise": ("noise.spice", code)}
+    # the mismatch record (mismatch_compare.py, outside CI) needs the code and its .ac alone
+    only = os.environ.get("LAORIS_CALIBRATED_DECKS")
+    if only is not None:
+        names = only.split(",")
+        if not names or any(n not in jobs for n in names):
+            raise lm.MeasureError("LAORIS_CALIBRATED_DECKS = %r: decks are %s" % (only, ",".join(jobs)))
+        jobs = {n: jobs[n] for n in names}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futs = {t: pool.submit(run_deck, d, t, b, code_params(c)) for t, (b, c) in jobs.items()}
         logs = {t: f.result() for t, f in futs.items()}
 
     for tag, name in (("ac", "fc_hz"), ("ac32", "fc_untrimmed_hz")):
+        if tag not in logs:
+            continue
         lm.check_passband(lm.read_figure(logs[tag], "g1hz_db"), lm.read_figure(logs[tag], "p1hz_deg"))
         print("%s = %.4g" % (name, lm.read_figure(logs[tag], "fc_hz")))
 
+    if only is not None:
+        print("note: decks run: cal,%s (LAORIS_CALIBRATED_DECKS)" % only)
+        return 0
     tables = lm.parse_fourier(logs["thd"])
     print("thd_pct = %.4g" % lm.thd_pct(tables, "vo"))
     print("thd_in_pct = %.4g" % lm.thd_pct(tables, "vi"))

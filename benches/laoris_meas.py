@@ -158,3 +158,17 @@ def out_noise_referred_uvrms(onoise_total_v, gain_10hz):
     if not (gain_10hz > 0 and math.isfinite(gain_10hz)):
         raise MeasureError("passband gain %r" % gain_10hz)
     return 1e6 * onoise_total_v / gain_10hz
+
+
+def trial_margins(text, trials=6, period=1.0 / 128e3):
+    """Each SAR trial's margin in mV, v(a,b) over the threshold at its capture edge, from the
+    calibration deck's margin_mv_tK and tfall_tK lines. The ramps must start in order, one trial
+    (4 + 64 + 2 periods) apart: a failed `meas` that kept an earlier value shows as a repeat."""
+    margins, starts = [], []
+    for k in range(1, trials + 1):
+        margins.append(read_figure(text, "margin_mv_t%d" % k))
+        starts.append(read_figure(text, "tfall_t%d" % k))
+    for a, b in zip(starts, starts[1:]):
+        if abs((b - a) / period - 70) > 0.5:
+            raise MeasureError("trial ramps %.6g s apart, 70 periods expected" % (b - a))
+    return margins

@@ -13,10 +13,8 @@
 * Bias: ibias_cmp (8 units of dac6's reference, 25 nA) into nbi; the PMOS bias pb is taken from a
 * replica of the sink unit on the sinks' gate, so the tails follow the sinks at start-up and their
 * ratio (tails 10, sinks 8 PMOS units) is set by counts.
-* Figures (schematic, benches cmp_lag and cmp_offset, runs recorded in docs/notes.md): lag on
-* 0.2 mV/us 1.5-1.7 us at tt, ss_cold, ff_hot and 1.5-1.9 us at the 20 process x vdd x temp
-* crossings; offset sigma 0.36 mV over 20 fixed-seed mismatch samples at tt; 0.94 uA while on at
-* tt; start-up 12-18 us.
+* Sized for a lag of at most 2.5 us on a 0.2 mV/us ramp and an offset sigma of at most 0.7 mV
+* (benches cmp_lag and cmp_offset; measured figures in the datasheet).
 .subckt comparator vdd vss a b vrefp vrefn ibias_cmp cal_en cmp
 * -- enable: cal_en complement (l=0.5u keeps its leakage low); nsw: the sources of the nbi mirrors,
 *    opened while off so that no wide NMOS at VGS = 0 faces the supply (ff_hot leakage) ----------
@@ -91,7 +89,7 @@ XTb   tb pb vdd vdd sg13_lv_pmos w=10u l=4u ng=10
 XSrp  rp cal_en vrefp vss sg13_lv_nmos w=1u l=0.13u
 XSrn  rn cal_en vrefn vss sg13_lv_nmos w=1u l=0.13u
 * -- pair A (a against vrefp) and pair B (b against vrefn). All four w=40u l=3u (120 um2, 4 um
-*    fingers): sigma(Vth) 0.2 mV each, 0.36 mV for the four (measured share of the 20-sample run).
+*    fingers): sigma(Vth) 0.2 mV each, about 0.4 mV for the four against the 0.7 mV budget.
 *    Weak inversion at 58 nA (VSG 0.24 V tt, 0.31 V ss_cold). L=3u: the channel part of Cgs grows
 *    with I L^2 and the overlaps (0.44 fF/um each side) with W; 3 um is the minimum of their sum.
 *    Wells on the plate followers wa, wb, not on the tails: Cgb is then bootstrapped, and the

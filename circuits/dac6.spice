@@ -1,7 +1,7 @@
 * dac6: 6-bit bias DAC for the gm_cells, the replica and the comparator.
 * I(nbias) = (8 + code + 0.5 while cal_en = 0) x Iref/32, Iref = 100 nA sunk at iref: 26.6 to
-* 223 nA. The gm_cell's G goes as I^0.7, so codes 0..63 cover 0.42x to 1.76x of G at code 22
-* (gm_code), where the calibration lands at tt, ss_cold and ff_hot; an LSB is 2.2 % of G there.
+* 223 nA. The gm_cell's G goes as I^0.7, so codes 0..63 cover about 0.4x to 1.7x of G at code 22
+* (gm_code), where the calibration lands at tt; an LSB is about 2.2 % of G there.
 * Outputs: nbias (the DAC sum into a 16-stack NMOS diode) for the cells' NMOS mirrors, and pbias
 * (0.38 of the sum, through a 16-stack NMOS mirror of the same form, into a PMOS diode) for the
 * cells' PMOS mirrors; both go to the filter's cells, and as nbias_r, pbias_r to the replica.
@@ -103,7 +103,7 @@ XIpe enb cal_en vdd vdd sg13_lv_pmos w=1u l=0.5u
 * -- replica bias switch: non-overlapping gates g_on (pass) and g_gnd (ground) --------------
 * g_on = NOR(enb, d_gnd), g_gnd = NOR(cal_en, d_on); d_x is g_x delayed by two long-L inverters
 * (l=4u), so each gate rises only after the other has fallen and its delayed copy followed: the
-* gap is 11-14 ns both ways at every corner (bench dac_code, bbm_fall_ns / bbm_rise_ns).
+* gap is about ten ns both ways at every corner (bench dac_code, bbm_fall_ns / bbm_rise_ns).
 XNRona g_on enb vss vss sg13_lv_nmos w=0.5u l=0.5u
 XNRonb g_on d_gnd vss vss sg13_lv_nmos w=0.5u l=0.5u
 XNRonc onm enb vdd vdd sg13_lv_pmos w=2u l=0.5u
@@ -164,10 +164,10 @@ XPd  pbias pbias vdd vdd sg13_lv_pmos w=14u l=40u ng=28
 * Minimum gates facing pbias (at most ~0.7 V across their oxide, so their tunnelling is negligible
 * against the ~40 nA pbias branch); the T's middle node goes low while open. Its pull-down is a PMOS
 * gated by g_on: while the T passes, its gate sits at vdd over a source at pbias (VSG ~ -0.25 V),
-* off by a decade more than an NMOS at VGS = 0. An NMOS there (w=0.15u l=0.5u) sank 2.8 nA of the
-* 36 nA pbias branch at ff_hot while cal_en = 1 only: the replica's PMOS currents ran 8 % above the
-* filter's and the search ended a code low (cutoff 141.5 Hz). While open, it holds m_q at about
-* |Vtp|, where XSq1 still sees VSG = -0.25 V.
+* off by a decade more than an NMOS at VGS = 0. An NMOS there sank part of the pbias branch at
+* ff_hot while cal_en = 1 only, so the replica's PMOS currents ran above the filter's and the
+* search ended a code low (design notes). While open, it holds m_q at about |Vtp|, where XSq1
+* still sees VSG = -0.25 V.
 XIon g_onb g_on vss vss sg13_lv_nmos w=0.5u l=0.5u
 XIop g_onb g_on vdd vdd sg13_lv_pmos w=1u l=0.5u
 XIgn g_gndb g_gnd vss vss sg13_lv_nmos w=0.5u l=0.5u

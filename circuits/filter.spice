@@ -8,7 +8,7 @@
 * G = 20 nS, C1 = C2 = 30 pF: f0 = 150.05 Hz. The output cells' noise is referred to the input
 * through C1 s / G and dominates above 106 Hz; two cells each halve its power, and their mismatch
 * averages (architecture, "Revision after the first cut"). Twice the first cut's G and capacitance
-* (kT/C): inoise_total 468 uVrms at tt against 917-1227 before.
+* (kT/C) halve the noise power referred to the input.
 * Capacitors: unit 1.25 pF of cap_cmim, 28.87 um square (0.035 % mismatch a unit), each
 * differential capacitor half with its top plate on either side so both nodes see the same bottom-
 * plate load; separate instances, each its own draw. C1 : C2 : C_R = 24 : 24 : 2 units is the ratio
@@ -74,7 +74,7 @@ XC2b11 outn outp cap_cmim w=28.87u l=28.87u
 XC2b12 outn outp cap_cmim w=28.87u l=28.87u
 * -- X's common-mode load: 0.5 pF of MIM from each of xp, xn to vss (0.25 pF differential, part of
 * C1's total, 0.8 %). C1 floats, so X's CM loop would see only junctions, G3's gates and wiring;
-* the grounded pieces keep its crossover low (cmfb bench: 77-83 deg). All MIM, so the ratio tracks.
+* the grounded pieces keep its crossover low (cmfb bench). All MIM, so the ratio tracks.
 XC1p  xp vss cap_cmim w=18.22u l=18.22u
 XC1n  xn vss cap_cmim w=18.22u l=18.22u
 * -- estimated wire loads (schematic; this level is not drawn): X runs between three cells and the

@@ -4,20 +4,18 @@
 * applications", section 2.2, equation 3: G = (1-N)/(1+N+M) Gs/(1+Gs/Gmi). Here each side's input
 * array is M : 1 : N = 8 : 16 : 1 units: the 16 straight units feed one output, the crossed unit
 * the other, 8 units dump to vss, so G = (16-1)/25 of the current that the degenerated pair steers.
-* G = 20.8 nS at code 22 at tt (22.8 ss_cold, 19.1 ff_hot); the calibration lands near code 21.
-* Every current comes from dac6's pbias (PMOS unit: one 0.5u x 40u finger, 1.3-1.5 nA at code 22)
-* or nbias, so G follows the code (G(62)/G(22) = 1.69-1.76, G(1)/G(22) = 0.41-0.50 at tt, ss_cold,
-* ff_hot; G goes as I^0.7, since MB is a strong-inversion resistor). Supply ~85 nA at tt.
-* Figures quoted below: schematic, tt, code 22, from the project's block benches (gm_code) and a
-* development operating point.
+* G = 20 nS near code 22, where the calibration lands at every corner. Every current comes from
+* dac6's pbias (PMOS unit: one 0.5u x 40u finger) or nbias, so G follows the code; G goes as I^0.7,
+* since MB is a strong-inversion resistor. Currents quoted below are design values at code 22, tt;
+* the cell's measured figures (G against code, gain, noise, matching, compression) are in the
+* datasheet with the runs that made them.
 * Noise: the output branch (arrays' output units, fold sinks, tops) sets it, so the cell is folded
 * with a small top current (1.6 nA against the 5.3 nA the arrays deliver); the tails' noise is
-* split by MB. 2.4 uV/rtHz at 500 Hz, 1/f corner ~20 Hz.
-* Matching: G's sigma is 0.33 % a cell (20 seeds, five cells on one dac6): arrays 0.28, I_r sink
-* 0.20, tails 0.09, MB 0.05, MR 0.03 (each group alone).
-* Linearity: the replica integrates Vref/4 (vdd/48); I(Vref/4)/(G Vref/4) is 0.14-0.42 % short of
-* the small-signal G over process x supply x temperature (gm_code.compress_pct), because MB is a
-* MOS resistor (square law, nearly linear) referred to its own midpoint, not a nulled curvature.
+* split by MB.
+* Matching: the division arrays set most of G's sigma, then the I_r sink, the tails, MB and MR.
+* Linearity: the replica integrates Vref/4 (vdd/48), where its mean G must stay within 0.5 % of the
+* small-signal G at every corner (gm_code.compress_pct): MB is a MOS resistor (square law, nearly
+* linear) referred to its own midpoint, not a nulled curvature.
 * Device form: a group of like units is one multi-finger instance (its mismatch is the group's
 * average); groups that must mismatch on their own (sides, M, 1, N, pairs) are separate instances.
 * NMOS mirrors are stacks of 5 um units (a longer lv NMOS channel does not scale), and every NMOS
@@ -41,7 +39,7 @@ XPbc fn   inn sb sb sg13_lv_pmos w=0.5u l=16u ng=1   ; N
 * -- internal Gm cell: MB, a PMOS resistor between the sides' sources ---------------------------
 * Four units w=1u l=90u in series (W/L 1/360), gate g: strong inversion (VSG - VT ~0.15 V), so MB
 * is a square-law triode device, linear for a drive symmetric about its midpoint sm. Each half's
-* well is on its own outer source (sa, sb): wells on sm gave 0.1 % more compression at Vref/4.
+* well is on its own outer source (sa, sb): wells on sm compressed more at Vref/4.
 * w=1u: the kit's 4 nm width sigma is 0.4 % a unit, 0.2 % over the chain (0.05 % of G).
 XMB1 sa  g mb1 sa sg13_lv_pmos w=1u l=90u
 XMB2 mb1 g sm  sa sg13_lv_pmos w=1u l=90u
@@ -73,8 +71,8 @@ XNg15 g15 nbias g16 vss sg13_lv_nmos w=6u l=5u ng=2
 XNg16 g16 nbias vss vss sg13_lv_nmos w=6u l=5u ng=2
 * -- folded output ------------------------------------------------------------------------------
 * Fold sinks (6.1 nA): 4 series units w=3u l=5u (60 um2, for their flicker), gate nf. A non-folded
-* output (arrays straight into the outputs) left the output units 4 UT + 19 mV of VSD at ff_hot
-* with 50 mV inputs; folding costs the top current's noise.
+* output (arrays straight into the outputs) left the output units short of 4 UT + 50 mV of VSD at
+* ff_hot with 50 mV inputs; folding costs the top current's noise.
 XNfp1 fp  nf fp2 vss sg13_lv_nmos w=3u l=5u ng=3
 XNfp2 fp2 nf fp3 vss sg13_lv_nmos w=3u l=5u ng=3
 XNfp3 fp3 nf fp4 vss sg13_lv_nmos w=3u l=5u ng=3
@@ -84,8 +82,8 @@ XNfn2 fn2 nf fn3 vss sg13_lv_nmos w=3u l=5u ng=3
 XNfn3 fn3 nf fn4 vss sg13_lv_nmos w=3u l=5u ng=3
 XNfn4 fn4 nf vss vss sg13_lv_nmos w=3u l=5u ng=3
 * nf: 6 pbias units into a local 4-stack diode (w=4u, ratio 3/4) under a cascode on vcn, so the
-* fold current follows the tails' pbias at every corner (fold from nbias: the output CM moved from
-* +60 mV at ff_hot to -86 mV at ss_cold; the CMFB's range was spent on the ratio's drift).
+* fold current follows the tails' pbias at every corner (a fold from nbias moved the output CM by
+* tens of mV between ff_hot and ss_cold, and the CMFB's range was spent on the ratio's drift).
 XPfd nf  pbias vdd vdd sg13_lv_pmos w=3u l=40u ng=6
 XNdc nf  vcn   nd1 vss sg13_lv_nmos w=4u l=1u
 XNd1 nd1 nf    nd2 vss sg13_lv_nmos w=4u l=5u ng=4
@@ -95,8 +93,8 @@ XNd4 nd4 nf    vss vss sg13_lv_nmos w=4u l=5u ng=4
 * NMOS cascodes fold -> output (1.6 nA): wide (W/L 4) so VGS is small and the fold node sits ~0.26 V.
 XNcp outp vcn fp vss sg13_lv_nmos w=4u l=1u
 XNcn outn vcn fn vss sg13_lv_nmos w=4u l=1u
-* Top sources on cmc straight to the outputs (no cascode: W/L 1/40 at 1.6 nA keeps the DC gain at
-* 54-61 dB). Small (10 um2) so cmc's pole stays above the CM loop's crossover; their flicker is
+* Top sources on cmc straight to the outputs (no cascode: W/L 1/40 at 1.6 nA keeps the DC gain
+* above 40 dB). Small (10 um2) so cmc's pole stays above the CM loop's crossover; their flicker is
 * below the arrays' at 10 Hz.
 XPtp outp cmc vdd vdd sg13_lv_pmos w=0.5u l=20u
 XPtn outn cmc vdd vdd sg13_lv_pmos w=0.5u l=20u
@@ -109,9 +107,9 @@ XNv2 nv  nv  vss vss sg13_lv_nmos w=0.5u l=20u
 * Output CM high -> the sense halves take more -> less current in cmc -> less top current. Tails:
 * 4 series units w=4u l=5u from nbias (11.6 nA each); pairs w=2u l=2u in weak inversion (their
 * sources ~0.46 V leave the tails 0.3 V). The diode (W/L 0.18) carries ~10 nA, 5.5x a top's
-* current, so cmc's pole is ~4x the loop's crossover: CM phase margin 64-73 deg with two and four
-* cells on a node (cmfb bench); the tops span 0 to 2x their nominal current, and the output CM stays
-* within 14 mV of vcm over process x supply x temperature.
+* current, so cmc's pole is ~4x the loop's crossover with two and four cells on a node (cmfb
+* bench); the tops span 0 to 2x their nominal current, which holds the output CM on vcm over
+* process x supply x temperature.
 XNt1a c1  nbias c1b vss sg13_lv_nmos w=4u l=5u ng=4
 XNt1b c1b nbias c1c vss sg13_lv_nmos w=4u l=5u ng=4
 XNt1c c1c nbias c1d vss sg13_lv_nmos w=4u l=5u ng=4

@@ -4,9 +4,9 @@
 * vip - vin = vdd/48 = Vref/4 onto C_R = 2.5 pF between plates a and b for T = 64 clock periods
 * (500 us); the comparator judges v(a,b) against vrefp - vrefn = Vref. The ramp reaches Vref when
 * G (Vref/4) T / C_R = Vref: the SAR sets G = 4 C_R / T = 20 nS, and the filter's w0 =
-* sqrt(2) G / C1 = 0.4714 / T. The cell works at a quarter of Vref, where its mean G is within
-* 0.14-0.42 % of its small-signal G over process x supply x temperature (gm_code.compress_pct;
-* design review R16), while the comparator's offset still counts against the whole Vref.
+* sqrt(2) G / C1 = 0.4714 / T. The cell works at a quarter of Vref, where its mean G stays within
+* 0.5 % of its small-signal G over process x supply x temperature (gm_code.compress_pct), while the
+* comparator's offset still counts against the whole Vref.
 * chop = 0: inp = vip, inn = vin, outp -> a, outn -> b. chop = 1: inputs crossed and plates crossed:
 *   the cell's offset reverses with the input swap while the signal does not, so after 32 + 32
 *   cycles the offset charge cancels and the signal charge adds (design review R3).
@@ -53,10 +53,10 @@ XSronn outp int_rst outn vss sg13_lv_nmos w=0.3u l=0.13u
 XSronp outp rstb    outn vdd sg13_lv_pmos w=0.3u l=0.13u
 * -- C_R = 2.5 pF differential between a and b: a unit top on a, a trimmed unit (26.72 um square,
 * 1.07 pF) top on b, and 0.25 pF of MIM from each plate to vss (0.125 pF differential). The grounded
-* pieces give the replica's CM loop a load (with the comparator's bootstrapped inputs it had 47 deg
-* at ff_hot; now 76-79 deg). The trim takes the plates' extra load (the extracted cell's outputs,
-* the comparator) off C_R's MIM, so X, OUT and C_R carry the same share beyond their nominal units
-* within 0.7 % (caps bench) and the cutoff keeps the 24 : 24 : 2 ratio.
+* pieces give the replica's CM loop a load (the comparator's bootstrapped inputs alone left it
+* short of phase margin at ff_hot; cmfb bench). The trim takes the plates' extra load (the
+* extracted cell's outputs, the comparator) off C_R's MIM, so X, OUT and C_R carry the same share
+* beyond their nominal units within 1 % (caps bench) and the cutoff keeps the 24 : 24 : 2 ratio.
 XCRa a b cap_cmim w=28.87u l=28.87u
 XCRb b a cap_cmim w=26.72u l=26.72u
 XCga a vss cap_cmim w=12.91u l=12.91u

@@ -192,3 +192,30 @@ def test_iref_param_default_override_and_garbled(monkeypatch):
         monkeypatch.setenv("LAORIS_IREF_NA", bad)
         with pytest.raises(lm.MeasureError):
             cal_cmd.iref_param()
+
+
+def _trial_log(starts, margins):
+    return "\n".join("margin_mv_t%d = %g\ntfall_t%d = %.9g" % (k, m, k, t)
+                     for k, (t, m) in enumerate(zip(starts, margins), 1))
+
+
+def test_trial_margins_known_answer_and_order():
+    period = 1 / 128e3
+    starts = [0.35e-3 + 70 * period * k for k in range(6)]
+    got = lm.trial_margins(_trial_log(starts, [1.5, -0.25, 3, -4, 0.125, -0.5]))
+    assert got == [1.5, -0.25, 3, -4, 0.125, -0.5]
+    # a later trial's margin is not swapped with an earlier one's
+    got = lm.trial_margins(_trial_log(starts, [-0.5, 0.125, -4, 3, -0.25, 1.5]))
+    assert got[0] == -0.5 and got[-1] == 1.5
+
+
+def test_trial_margins_refuses_repeat_missing_and_garbled():
+    period = 1 / 128e3
+    starts = [0.35e-3 + 70 * period * k for k in range(6)]
+    stuck = starts[:5] + [starts[4]]            # a failed meas kept the fifth ramp's time
+    with pytest.raises(lm.MeasureError):
+        lm.trial_margins(_trial_log(stuck, [1] * 6))
+    with pytest.raises(lm.MeasureError):
+        lm.trial_margins(_trial_log(starts[:5], [1] * 5))
+    with pytest.raises(lm.MeasureError):
+        lm.trial_margins(_trial_log(starts, [1] * 6).replace("margin_mv_t3 = 1", "margin_mv_t3 = x"))

@@ -21,7 +21,7 @@ Cln   outn 0 0.5p
 .option method=gear reltol=1e-4 rshunt=1e12   ; 1 TOhm from every node: DC points of the MOhm-GOhm nodes (1 pS against 20 nS)
 .control
 set num_threads=1
-save v(vdd) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(done)
+save v(vdd) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(done) v(int_rst) v(xip.a) v(xip.b) v(xip.vrefp) v(xip.vrefn)
 tran 1u 4m 0 10u
 meas tran done_v find v(done) at=3.99m
 meas tran b5_v find v(b5) at=3.99m
@@ -30,5 +30,21 @@ meas tran b3_v find v(b3) at=3.99m
 meas tran b2_v find v(b2) at=3.99m
 meas tran b1_v find v(b1) at=3.99m
 meas tran b0_v find v(b0) at=3.99m
+* each trial's margin: v(a,b) over the threshold at its capture edge, 64 periods (500 us) after
+* int_rst falls
+let vh = v(vdd)[length(v(vdd)) - 1] / 2
+set vhv = "$&vh"
+let vab = v(xip.a) - v(xip.b) - v(xip.vrefp) + v(xip.vrefn)
+let k = 1
+while k le 6
+  meas tran tfall when v(int_rst)=$vhv fall=$&k
+  let tcap = tfall + 500e-6
+  set tcapv = "$&tcap"
+  meas tran vcap find vab at=$tcapv
+  let margin = 1e3*vcap
+  echo "margin_mv_t$&k = $&margin"
+  echo "tfall_t$&k = $&tfall"
+  let k = k + 1
+end
 .endc
 .end
