@@ -1,10 +1,15 @@
-Laoris comparator: input-referred offset and hysteresis, by a slow DC search of v(a,b) around the threshold
+Laoris comparator: input-referred offset, the trip point held by a DC servo
 * What it proves: the static trip point of the comparator against the ladder's threshold.
-* v(a,b) = Vref + od with Vref = vdd/12, the unloaded taps' difference; od is swept by .dc from
-* -8 mV to +8 mV in 10 uV steps, then back. Each step starts from the previous solution, so a
-* hysteresis would show as two trip points. Static: no lag enters.
-*  offset_mv: the mean of the two trip points (cmp crossing vdd/2), od at the trip, in mV.
-*  hyst_mv:   rising trip point minus falling trip point, in mV.
+* v(a,b) = Vref + od with Vref = vdd/12, the unloaded taps' difference. A bench servo sets
+* od = vdd/2 - v(cmp), so one operating point lands on the trip: cmp sits |od| (the offset, tenths
+* of a mV) from vdd/2, which the comparator's gain near the trip (about 1e6) refers to the input
+* as about 1 nV; the point is solved to ngspice's voltage tolerance, about 1 uV. Static: no lag.
+*  offset_mv: od at the trip, in mV.
+* A .dc sweep of od through the trip (10 uV steps, both ways) failed to converge at the step where
+* cmp flips in 9 of 23 runs (the three corners and the 20 samples at tt), and ngspice's transient
+* fallback put a 10 uV false trip there; the servo point converges by gmin or source stepping in
+* all 23.
+* The comparator has no positive feedback; the sweeps read no hysteresis beyond their 10 uV step.
 * Run with --samples N for the mismatch spread (the kit's sg13_lv mismatch; one draw a run).
 .param vref={vdd/12} nleg=8
 * -- supplies -----------------------------------------------------------------------------------
@@ -23,7 +28,8 @@ XRrn  vrnsrc vrefn 0 rhigh w=0.5u l=1183u
 XCrp  vrefp 0 cap_cmim w=28.87u l=28.87u
 XCrn  vrefn 0 cap_cmim w=28.87u l=28.87u
 * -- plates: v(a,b) = Vref + od, symmetric about vcm = vdd/2, through 10 kOhm ----------------------
-Vod   od 0 0                            ; the overdrive, swept
+Vmid  mid 0 {vdd/2}
+Eod   od 0 mid cmp 1                    ; the servo: od = vdd/2 - v(cmp)
 Bap   asrc 0 V = {vdd/2} + ({vref} + v(od))/2
 Bbn   bsrc 0 V = {vdd/2} - ({vref} + v(od))/2
 Ra    asrc a 10k
@@ -33,18 +39,8 @@ Ccmp  cmp 0 2f                          ; the SAR's synchroniser input
 .control
 set num_threads=1
 option reltol=1e-4
-dc vod -8m 8m 10u
-let vhalf = 0.5*v(vdd)[0]
-let hs = v(cmp) - vhalf
-meas dc tr_up when hs=0 rise=1
-set trup = $&tr_up
-dc vod 8m -8m -10u
-let vhalf2 = 0.5*v(vdd)[0]
-let hs2 = v(cmp) - vhalf2
-meas dc tr_dn when hs2=0 fall=1
-let offset_mv = ($trup + tr_dn)/2*1e3
-let hyst_mv = ($trup - tr_dn)*1e3
+op
+let offset_mv = v(od)*1e3
 echo "offset_mv = $&offset_mv"
-echo "hyst_mv = $&hyst_mv"
 .endc
 .end

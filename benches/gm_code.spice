@@ -44,6 +44,12 @@ Vic   icl 0 0.4
 Ric22 ic22 icl 1
 Ric62 ic62 icl 1
 Ric1  ic1  icl 1
+* Each dac6's break-before-make latch starts at the levels that cal_en = 0 holds. Without these
+* hints gmin and source stepping failed at ss_cold and the first point of each sweep came from
+* ngspice's transient fallback, unsettled (nbias 35 mV against 213 mV).
+.nodeset v(xd22.g_on)=0 v(xd22.g_gnd)={vdd} v(xd22.d_on)=0 v(xd22.d_gnd)={vdd} v(xd22.x_on)={vdd} v(xd22.x_gnd)=0
+.nodeset v(xd62.g_on)=0 v(xd62.g_gnd)={vdd} v(xd62.d_on)=0 v(xd62.d_gnd)={vdd} v(xd62.x_on)={vdd} v(xd62.x_gnd)=0
+.nodeset v(xd1.g_on)=0 v(xd1.g_gnd)={vdd} v(xd1.d_on)=0 v(xd1.d_gnd)={vdd} v(xd1.x_on)={vdd} v(xd1.x_gnd)=0
 .option method=gear reltol=1e-4
 .control
   set num_threads=1

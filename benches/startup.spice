@@ -43,7 +43,10 @@ set num_threads=1
 save v(vdd) v(cal_en) v(int_rst) v(xip.vcm) v(xip.xfilt.xp) v(xip.xfilt.xn) v(outp) v(outn) v(xip.xrep.outp) v(xip.xrep.outn)
 * tstop 1.1 ms: after the second release (0.7 ms) cal_en rises two clock edges later (the reset
 * synchroniser), and int_rst falls 36 cycles after that, at about 1.0 ms
-tran 0.2u 1.1m 0 1u
+* From zero (uic), as the chip powers up. An operating point at vdd = 0 is not a plain one here
+* (the SAR's bridges drive the buffers' inputs at full level while their supply is 0): at ss_cold
+* gmin and source stepping failed there, and ngspice's 10 us transient fallback stood in.
+tran 0.2u 1.1m 0 1u uic
 let vh = v(vdd)[length(v(vdd)) - 1] / 2
 set vhv = "$&vh"
 meas tran tcal1 when v(cal_en)=$vhv rise=1

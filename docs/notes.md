@@ -578,3 +578,34 @@ bench's second release (0.7 ms) int_rst falls at 1.0004 ms, past the deck's 1 ms
 change had been checked with the calibration bench only.
 Fix: tstop 1.1 ms. settle_us 151.9 / 175.9 / 145.1 us at tt / ss_cold / ff_hot (extracted,
 development run of the startup bench).
+
+## 2026-12-25 benches: four operating points came from ngspice's 10 us transient fallback
+Seen: signoff noted it for startup, gm_code, cmp_lag and cmp_offset. In their logs: startup at
+ss_cold, at vdd = 0; gm_code at ss_cold, the first point of two sweeps, unsettled (nbias 35 mV
+against 213 mV); cmp_lag at ss_cold, the off state with the taps at 75 % of their voltage;
+cmp_offset, the sweep step where cmp flips, in 9 of 23 runs (three corners and 20 samples at tt),
+a false trip 10 uV off.
+Cause: gmin and source stepping fail on dac6's break-before-make latch, on the comparator's off
+state (inner nodes left to leakage), on its trip (gain about 1e6 between two sweep points) and on
+the circuit at vdd = 0; the fallback then runs only 10 us.
+Fix: nodesets on the latches (gm_code); a DC servo on the trip point instead of the two sweeps
+(cmp_offset, which no longer prints a hysteresis: the sweeps never read one beyond their 10 uV
+step); the off runs from a 0 V supply with cal_en at 200 us (cmp_lag); `uic` (startup). No
+fallback at the three corners nor in the 20 samples (development runs, extracted gm_cell). The
+figures moved by at most 1 % except the DC gain (59.0 / 59.9 / 55.2 to 59.1 / 60.4 / 56.2 dB, a
+current read at the solver's tolerance) and cmp_lag's settle_us (27.6 / 43.8 / 17.9 to 34.6 / 48.3
+/ 19.9 us: the off state after a power-up differs from the DC one; no row reads it).
+
+## 2026-12-25 benches: the 72 mV bias point is ngspice's ramped transient op, not the circuit
+Seen: nbias 72 mV against 151 mV at tt after `optran ... 500u` (note of 2026-12-24).
+Cause: reproduced at code 32 with the calibrated netlist at tt: nbias 75.9 mV with iref at 1.050 V,
+where dac6's reference diode cannot carry the sink's 100 nA, so it is not a DC point of the
+circuit. The same ramp of every source as a plain transient from zero ends at 162.0 mV. The bias
+chain runs one way (sink, reference diode, DAC units, nbias diode, pbias mirror); its only loop is
+dac6's latch, which cal_en holds, and the gm_cell's cascode bias is diodes fed by currents. nbias
+held at 72 mV (or iref at vdd - 0.1 V) for 1 ms and released returns to 162.0 / 221.4 / 90.6 mV
+at tt / ss_cold / ff_hot (transient, development runs).
+Fix: none in the circuit. New bench startup_slow at every corner (vdd over 10 ms; iref 1 ms late):
+nbias and pbias within 6 uV of a 20 us power-up's, every output CM within 20 mV of vcm at once.
+A DC sweep of a forced nbias was stopped after 66 minutes without finishing; it is not needed for
+the conclusion.
