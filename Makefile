@@ -8,8 +8,9 @@
 # Outside CI (long; each writes its record under docs/):
 #   make crossings             the calibrated bench at process x supply x temperature x passives
 #                              and iref +-20 % (docs/crossings.md)
-#   make model-bench           the model bench (benches/model.toml, not in sign-off yet) at tt
-#   make model-records         the model bench at tt, ss_cold and ff_hot, then an ECG-like record
+#   make model-bench           the model bench (benches/model.py, in signoff/laoris.toml) at tt
+#   make model-records         the model bench at tt, ss_cold and ff_hot, the signal path's bench
+#                              (benches/model_path.py) on each run's netlists, then an ECG-like record
 #                              through the model's signal path and the cutoff at every code
 #                              (docs/model-records.md, docs/model-records.png; about 1 h, 2 cores)
 #   make no-clock              the whole circuit with the SAR never clocked: code 32, gain at 150 Hz
@@ -56,24 +57,30 @@ crossings: rtl
 	$(PYTHON) benches/crossings.py --jobs $$(nproc)
 
 model-bench: rtl layout
-	signoff sim benches/model.toml model --corner tt --samples 0
+	signoff sim signoff/laoris.toml model --corner tt --samples 0
 
 MODEL_RECORDS := build/model-records
 
 model-records: rtl layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	for c in tt ss_cold ff_hot; do \
-	  LAORIS_MODEL_JOBS=2 signoff sim benches/model.toml model --corner $$c --samples 0 \
-	    --out $(MODEL_RECORDS)/$$c || echo "model-records: the model bench failed at $$c"; \
+	  run=$(MODEL_RECORDS)/$$c/spec/model/$$c; path=$(MODEL_RECORDS)/path/$$c; \
+	  signoff sim signoff/laoris.toml model --corner $$c --samples 0 --out $(MODEL_RECORDS)/$$c \
+	    || echo "model-records: the model bench failed at $$c"; \
+	  mkdir -p $$path && cp $$run/header.spice $$run/cells.spice $$path/; \
+	  SIGNOFF_DIR=$$PWD/$$path SIGNOFF_HEADER=$$PWD/$$path/header.spice SIGNOFF_NETLIST=$$PWD/$$path/cells.spice \
+	    SIGNOFF_CORNER=$$c SIGNOFF_SEED= SIGNOFF_VDD=$$(sed -n 's/^\.param vdd=//p' $$run/header.spice) \
+	    LAORIS_MODEL_JOBS=2 $(PYTHON) benches/model_path.py > $$path/command.log 2>&1 \
+	    || echo "model-records: the signal path's bench failed at $$c (see $$path/command.log)"; \
 	done
-	$(PYTHON) benches/model_records.py $(foreach c,tt ss_cold ff_hot,$(c)=$(MODEL_RECORDS)/$(c)/spec/model/$(c)) \
+	$(PYTHON) benches/model_records.py $(foreach c,tt ss_cold ff_hot,$(c)=$(MODEL_RECORDS)/path/$(c)) \
 	  --work $(MODEL_RECORDS)/work
 
 no-clock: rtl layout
 	signoff sim benches/no_clock.toml no_clock --corner tt,ss_cold,ff_hot --out build/signoff/no_clock
 
 mismatch-transistor: rtl layout
-	$(PYTHON) benches/mismatch_compare.py --samples 20
+	$(PYTHON) benches/mismatch_compare.py --samples 20 --jobs $$(nproc)
 
 # The SAR's benches (Icarus): the self-checking bench around the model, and the reset test.
 logic-benches: rtl

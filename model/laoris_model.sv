@@ -4,8 +4,8 @@
 // benches/model.py to laoris_model_params.svh (found with iverilog -I): the replica's chopped
 // mean G at every code (cal_en = 1), the filter's G1..G4 and X's own conductance (cal_en = 0,
 // half unit on) at the codes where they were measured (has_g), the capacitances with their
-// non-MIM loads, the replica input and threshold, the comparator's offset and lag, and the
-// residual of the window at zero input.
+// non-MIM loads, the replica input and threshold, the comparator's offset and lag, the residual
+// of the window at zero input, and the bias settling after a code step (LAORIS_F_SETTLE).
 // Rules it follows: model/README.md.
 //
 // laoris_model_run runs it against rtl/laoris_cal.sv (the SAR as it is) with a 128 kHz clock and
@@ -26,6 +26,13 @@ module laoris_model (
 );
 
   `include "laoris_model_params.svh"
+  // the replica's bias settling (below); parameter sets that do not define it (the SAR bench's
+  // test inputs) have none
+`ifdef LAORIS_F_SETTLE
+  localparam real F_SETTLE = `LAORIS_F_SETTLE;
+`else
+  localparam real F_SETTLE = 0.0;
+`endif
 
   localparam real PI = 3.14159265358979;
   localparam real T_WIN = 64.0 / 128.0e3;  // the replica's window, s
@@ -46,8 +53,14 @@ module laoris_model (
   // K_WIN G_R VQ T / C_R_eff + RESID VREF (the ramp moves the cell's outputs, and the
   // comparator loads the plates, which no DC or small-signal point shows); the model scales
   // G_R by it at every code:
-  //     (CP + CS) dv/dt = K_WIN G_R(code) VQ + I_RES
+  //     (CP + CS) dv/dt = K_WIN G_WIN VQ + I_RES
   // int_rst shorts the plates and the cell's outputs: v = 0.
+  // F_SETTLE is the replica's bias settling: the SAR changes the code at the start of RESET, 4
+  // periods before the window, and nbias, pbias and the cell have not settled when it starts. A
+  // window after a step from code p to code c ends as one at the fixed
+  //     G_WIN = G_R(c) + F_SETTLE (G_R(p) - G_R(c))
+  // (measured on the transistors at the model's code after one code step; the settling after
+  // cal_en rises, before the first trial, is left out: that trial is far from its threshold).
   localparam real CR_EFF = (CP + CS) * (CP + CS) / CP;
   localparam real I_RES = RESID * VREF * CR_EFF / T_WIN;
 
@@ -62,9 +75,21 @@ module laoris_model (
     seen  = 1'b0;
   end
 
+  logic [5:0] last_code;  // the previous window's code
+  real g_win;
+  initial begin
+    last_code = 6'd32;
+    g_win = g_r(6'd32);
+  end
+  always @(negedge int_rst)
+    if (cal_en) begin
+      g_win = g_r(code) + F_SETTLE * (g_r(last_code) - g_r(code));
+      last_code = code;
+    end
+
   always #(DT * 1.0e9) begin
     if (!cal_en || int_rst) v = 0.0;
-    else v = v + (K_WIN * g_r(code) * VQ + I_RES) * DT / (CP + CS);
+    else v = v + (K_WIN * g_win * VQ + I_RES) * DT / (CP + CS);
     above = (v - VREF) > VOS;
   end
 

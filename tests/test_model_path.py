@@ -1,4 +1,4 @@
-"""Tests of the model bench's signal-path measurements (benches/model.py) and of the records'
+"""Tests of the signal-path measurements (benches/model_path.py) and of the records'
 ideal filter (benches/model_records.py), on signals with known answers; and their refusals of a
 missing or garbled input.
 """
@@ -12,7 +12,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
-import model as mb  # noqa: E402
+import model_path as mb  # noqa: E402
 import model_records as mr  # noqa: E402
 
 G = dict(g1=20e-9, g2=20e-9, g3=40e-9, g4=40e-9, gx=0.1e-9)
