@@ -3,17 +3,17 @@
 
 Usage:
     plot_datasheet.py response OUT.png CORNER=RUN_FOLDER [CORNER=RUN_FOLDER ...]
-    plot_datasheet.py mismatch OUT.png SAMPLES_FOLDER
+    plot_datasheet.py mismatch OUT.png MODEL_SAMPLES TRANSISTOR_SAMPLES
 
 response: for each corner, the model bench's command.log in RUN_FOLDER (the folder of one
-`signoff sim benches/model.toml model` run at that corner) gives G1..G4, gX (nS), C1, C2 (pF) at
+`signoff sim signoff/laoris.toml model` run at that corner) gives G1..G4, gX (nS), C1, C2 (pF) at
 the model's code and the transistor .ac cutoff there; the curve is the biquad of the model on those
 transistor-measured values,
     H(s) = G1 G3 / ((s C1 + gX)(s C2 + G4) + G2 G3),
 and a marker shows the transistor .ac's -3 dB point (fc_transistor_hz). The figure says so.
-mismatch: every tt_sample_N/command.log under SAMPLES_FOLDER (the model bench's mismatch run)
-gives model.fc_hz and the transistor cutoff at the model's code; a histogram of each against the
-row's 138-162 Hz. A sample whose log holds no figure is counted and named in the title, never
+mismatch: every tt_sample_N/command.log under MODEL_SAMPLES (the model bench's mismatch run)
+gives model.fc_hz, and under TRANSISTOR_SAMPLES (the calibrated command's run on the same seeds)
+the whole circuit's own calibrated cutoff; a histogram of each against the row's 138-162 Hz. A sample whose log holds no figure is counted and named in the title, never
 dropped silently.
 """
 import glob
@@ -70,32 +70,37 @@ def response(out, runs):
     fig.savefig(out, dpi=90)
 
 
-def mismatch(out, folder):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def sample_cutoffs(folder):
+    """fc_hz of every tt_sample_N under folder, and the samples whose log holds none."""
     logs = sorted(glob.glob(os.path.join(folder, "tt_sample_*", "command.log")),
                   key=lambda p: int(re.search(r"tt_sample_(\d+)", p).group(1)))
     if not logs:
         sys.exit("plot_datasheet: no tt_sample_*/command.log under %s" % folder)
-    model, tr, unread = [], [], []
+    got, unread = [], []
     for p in logs:
         try:
-            g = figures(os.path.dirname(p), ["fc_hz", "fc_transistor_hz"])
+            got.append(figures(os.path.dirname(p), ["fc_hz"])["fc_hz"])
         except (lm.MeasureError, OSError):
             unread.append(re.search(r"tt_sample_(\d+)", p).group(1))
-            continue
-        model.append(g["fc_hz"])
-        tr.append(g["fc_transistor_hz"])
+    return got, unread, len(logs)
+
+
+def mismatch(out, model_folder, transistor_folder):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    model, unread, n = sample_cutoffs(model_folder)
+    tr, unread_tr, n_tr = sample_cutoffs(transistor_folder)
+    unread = ["model %s" % k for k in unread] + ["transistor %s" % k for k in unread_tr]
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     bins = np.arange(136, 164.1, 1.0)
     ax.hist(model, bins=bins, alpha=0.7, label="model.fc_hz (model's calibration)")
-    ax.hist(tr, bins=bins, histtype="step", color="k", label="transistor .ac at the model's code")
+    ax.hist(tr, bins=bins, histtype="step", color="k", label="whole circuit's own calibration (.ac)")
     for x in (138, 162):
         ax.axvline(x, color="r", lw=0.8)
     ax.set_xlabel("calibrated cutoff (Hz)")
     ax.set_ylabel("samples")
-    title = "Mismatch, %d of %d samples read at tt (model bench)" % (len(model), len(logs))
+    title = "Mismatch at tt: model %d of %d samples, transistor %d of %d" % (len(model), n, len(tr), n_tr)
     if unread:
         title += "; unread: %s" % ", ".join(unread)
     ax.set_title(title, fontsize=9)
@@ -110,8 +115,8 @@ def main(argv):
         if any(len(r) != 2 for r in runs):
             sys.exit("plot_datasheet: response takes CORNER=RUN_FOLDER")
         response(argv[2], runs)
-    elif len(argv) == 4 and argv[1] == "mismatch":
-        mismatch(argv[2], argv[3])
+    elif len(argv) == 5 and argv[1] == "mismatch":
+        mismatch(argv[2], argv[3], argv[4])
     else:
         sys.exit(__doc__)
 

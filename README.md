@@ -43,7 +43,7 @@ and the clock.
 
 The datasheet (docs/datasheet.md) has every figure of the specification with its limit, what it
 was simulated on and the run that made it; this table is its summary, from the whole `signoff
-run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone, 2026-12-25, commit f9778ee), at the three locked
+run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone, 2026-12-25, commit 4b67719), at the three locked
 corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C,
 passives bcs). "Extracted": the gm_cell is simulated as extracted from its layout (every cell of
 the filter and the replica); dac6, the comparator, the ladder and the levels above are schematic,
@@ -62,11 +62,15 @@ with estimated wire loads. "Schematic": no extracted device in the bench.
 | input-referred noise (inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibrated | extracted |
 | output noise over the passband gain, for reference | none | 90 | 85 | 115 | calibrated | extracted |
 | CMFB phase margin, least of X, OUT, replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
-| start-up, worst output CM settling | <= 250 us | 152 | 176 | 145 | startup | extracted |
+| start-up, worst output CM settling | <= 250 us | 153 | 177 | 144 | startup | extracted |
+| slow start-up: CM settling after vdd over 10 ms; after iref 1 ms late | <= 250 us (own) | 0; 0 | 0; 0 | 0; 0 | startup_slow | extracted |
+| slow start-up: nbias, pbias against a 20 us power-up | <= 2 mV (own) | 0.004 | 0.003 | 0.006 | startup_slow | extracted |
+| model against the transistor .ac at the model's code | +-3 % | -0.55 | -0.11 | -0.08 | model | model (extracted) |
+| the model's calibrated cutoff, 20 fixed seeds at tt | 138-162 Hz, every sample | 143.5-153.3 Hz, 20 of 20, sigma 1.77 % | | | model | model (extracted) |
 | gm_cell G at code 22 | none | 20.8 nS | 22.8 nS | 19.1 nS | gm_code | extracted |
 | G(62)/G(22), G(1)/G(22) | >= 1.6, <= 0.66 (own) | 1.75, 0.42 | 1.76, 0.41 | 1.69, 0.50 | gm_code | extracted |
-| replica's compression at Vref/4 | <= 0.5 % (own) | 0.29 | 0.28 | 0.22 | gm_code | extracted |
-| gm_cell DC gain; headroom margin | >= 40 dB; >= 50 mV (own) | 59.0; 145 | 59.9; 104 | 55.2; 81 | gm_code | extracted |
+| replica's compression at Vref/4 | <= 0.5 % (own) | 0.30 | 0.28 | 0.23 | gm_code | extracted |
+| gm_cell DC gain; headroom margin | >= 40 dB; >= 50 mV (own) | 59.1; 145 | 60.4; 104 | 56.2; 81 | gm_code | extracted |
 | one cell's G sigma, 20 samples at tt | <= 0.8 % (own) | 0.42 | | | gm_match | extracted |
 | comparator offset sigma, 20 samples | <= 0.7 mV (own) | 0.38 | | | cmp_offset | schematic |
 | comparator lag on 0.2 mV/us | <= 2.5 us (own) | 1.67 | 1.49 | 1.55 | cmp_lag | schematic |
@@ -83,28 +87,37 @@ in the filter (cmfb row), an untrimmed C_R unit that moves the model's cutoff by
 row), the SAR's window one period short (sar row), and the gm_cell's crossed unit (LVS). The
 noise stretch goal is missed at ff_hot.
 
+The model bench (benches/model.py) runs in CI at the three corners and on 20 fixed seeds at tt.
+Each run measures its own parameters on one draw of the whole circuit, with nbias and the cells'
+outputs held so that every operating point is found by DC: nbias at every code and the
+replica's chopped G, the capacitances by one-point .ac, the comparator's trip and the window's own
+gain on one transistor window at the model's code, the replica's bias settling after a code step,
+and the filter's G1..G4; the corner runs add the transistor .ac for the agreement row. The model
+(model/laoris_model.sv with the RTL SAR in Icarus) then calibrates on them.
+
 Outside CI (each record names its run):
-- The model bench (benches/model.toml, `make model-bench`): model.match_pct -0.142 / -0.125 /
-  -0.075 % at tt / ss_cold / ff_hot (model against the extracted transistors; development runs at
-  commit 58903dd); docs/mismatch-transistor.md (`make mismatch-transistor`, 20 fixed seeds at tt):
-  model.fc_hz 143.5-149.6 Hz on 20 of 20 samples (within 138-162 Hz), sigma 1.08 %, against the
-  whole circuit's own calibration over the same seeds, 143.8-153.1 Hz, sigma 1.74 %; and
-  docs/model-records.md (`make model-records`): an ECG-like record through the model's signal
-  path against an ideal Butterworth, and the cutoff at every code. The bench is not in CI (three
-  corners and 20 samples are hours of ngspice), so the rows mismatch_cutoff and model_agreement
-  stand in signoff/pending with these figures.
+- docs/mismatch-transistor.md (`make mismatch-transistor`): the whole circuit's own calibration
+  on the same 20 seeds (the calibrated command, commit 102cb80) against the model bench's samples
+  of the CI run above: the codes agree in 20 of 20 samples, cutoff sigma 1.74 % (transistor) and
+  1.77 % (model), model within -0.28 to +0.15 % of the transistor cutoff.
+- docs/model-records.md (`make model-records`): an ECG-like record through the model's signal
+  path against an ideal Butterworth, and the cutoff at every code. Its runs are of the previous
+  model bench (commit 58903dd), whose whole code benches/model_path.py keeps for the signal path;
+  the target was rewired to the new bench and not rerun.
 - docs/crossings.md (`make crossings`, schematic, 42 points of process x supply x temperature x
   passives and iref +-20 %): the cutoff, THD and noise rows are met at every point; the cutoff
   spans -4.40 % to +0.80 % of 150 Hz (mean -2.1 %), and 11 points miss the design's 3 % budget
   (signoff/pending, cutoff_budget).
 - `make no-clock`: with the SAR never clocked the filter works at code 32 and passes 150 Hz at
   -1.67 / -1.69 / -1.69 dB (extracted, development runs).
-- `signoff run signoff/laoris.toml --release`, run once (docs/release-run.md): SIGNOFF FAIL on
-  the two rows of the model bench alone, which the configuration cannot run; no release is cut.
+- `signoff run signoff/laoris.toml --release`, run once before the model bench was in CI
+  (docs/release-run.md, commit 79731e5): SIGNOFF FAIL on the two rows of the model bench alone; no
+  release is cut, and it was not run again.
 
-Still open, and listed in signoff/pending with their figures: the two model rows above (outside
-CI), the later 40 Hz range, and the design's own budget lines. The last whole run ends SIGNOFF
-OPEN: nothing is signed off.
+The last whole run (CI above) ends SIGNOFF PASS laoris and SIGNOFF PASS gm_cell: every locked row
+is met at its corners and samples. Still open, and listed in signoff/pending with their figures:
+the specification's later 40 Hz range and two of its conventions not built yet (the project's own
+layout-rule script, the review table in doc/design_review.rst), and the design's own budget lines.
 
 ![calibration then a 150 Hz tone](docs/calibration.png)
 
@@ -124,10 +137,10 @@ Two commands, from the project's root:
 Also: `make logic-benches` (the SAR's two Icarus benches) and `make flow` (the SAR through the
 stock OpenROAD flow, about 1.5 min). Outside CI (long): `make crossings` (the calibrated command
 over process x supply x temperature x passives and iref +-20 %, into docs/crossings.md), `make
-model-bench` (the model bench at tt, about 11 minutes on two cores), `make no-clock` (the whole
+model-bench` (the model bench at tt, about 6 minutes on one core), `make no-clock` (the whole
 circuit with the SAR never clocked, three corners) and `make mismatch-transistor` (the calibrated
-command and the model bench on 20 seeds at tt, into docs/mismatch-transistor.md; about an hour
-each on 8 cores).
+command's calibration and .ac, and the model bench, on 20 seeds at tt, into
+docs/mismatch-transistor.md; about 2.2 hours on two cores for the calibrated side).
 
 The project needs, on the machine: ngspice 45 (with d_cosim and its Icarus bridge), Icarus
 Verilog, yosys with read_slang, Magic and Netgen, OpenROAD with the ORFS flow in `$FLOW_HOME`
@@ -138,9 +151,16 @@ holds each figure to the specification's locked limits (signoff/laoris.limits.to
 copy of the locked file). Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-CI (`.ci/run`, which calls `make test`) took 20 min 9 s (1209 s) on 8 cores on a clean clone
-(2026-12-25, commit f9778ee): SIGNOFF PASS gm_cell, SIGNOFF OPEN laoris (only the two rows of
-signoff/pending that its configuration cannot run fail); the table above is from that run.
+CI (`.ci/run`, which calls `make test`) took 35 min 42 s (2142 s) on 8 cores on a clean clone
+(2026-12-25, commit 4b67719): SIGNOFF PASS gm_cell, SIGNOFF PASS laoris; the table above is from
+that run. That is over the 30 minutes that CI aims at. The model bench's 23 runs took about 122
+core-minutes of the run's roughly 256 (each run's wall time on the loaded machine, summed): a
+sample run 3.8-8.3 min and a corner run 5.3-6.2 min there, against about 4.4 and 5.5 min side by
+side in development runs and a goal of about 2 and 6 min. Most of a run is two decks: the DC sweep
+for G and nbias (100-145 s, about ten of its points fall to gmin stepping) and the window's
+transient at steps of at most 1 us (110-200 s, run twice where the window's terms move the
+model's code, 7 of 20 samples). The benches listed before it (calibration, calibrated, startup)
+start first, so the model runs fill the cores behind them and set the run's end.
 
 ## Layout of the project
 

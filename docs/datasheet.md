@@ -1,8 +1,9 @@
 # Laoris datasheet
 
 Self-calibrating second-order gm-C low-pass filter, 150 Hz, for the ECG channel of a wearable patch
-chip. IHP SG13G2, sg13_lv devices, 1.08-1.32 V, 0-70 C. Status: not signed off: the last whole
-`signoff run signoff/laoris.toml` ends SIGNOFF OPEN (see "Open items").
+chip. IHP SG13G2, sg13_lv devices, 1.08-1.32 V, 0-70 C. Status: the last whole `signoff run
+signoff/laoris.toml` ends SIGNOFF PASS, every locked row met; the later 40 Hz range and the design's
+own budget lines stay open (see "Open items").
 
 Every figure below names the run that made it and says what it was simulated on:
 - **extracted**: the gm_cell as extracted from its layout (every cell of the filter and the
@@ -72,7 +73,7 @@ at tt, extracted; development run of commit 082df12's netlists, drawn by benches
 ## Figures of the specification
 
 From the whole `signoff run signoff/laoris.toml` in CI (`.ci/run` on a clean clone, 2026-12-25,
-commit f9778ee, 20 min 9 s on 8 cores).
+commit 4b67719, 35 min 42 s on 8 cores).
 
 | row | limit | tt | ss_cold | ff_hot | bench | on |
 |---|---|---|---|---|---|---|
@@ -84,7 +85,9 @@ commit f9778ee, 20 min 9 s on 8 cores).
 | input-referred noise (.noise inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibrated | extracted |
 | CMFB phase margin, least of X, OUT and the replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
 | power after calibration | <= 12 uW at tt | 0.93 | 0.77 | 1.34 | calibration | extracted |
-| start-up, worst output CM settling | <= 250 us | 152 | 176 | 145 | startup | extracted |
+| start-up, worst output CM settling | <= 250 us | 153 | 177 | 144 | startup | extracted |
+| slow start-up (project's own rows): CM settling after vdd over 10 ms; after iref 1 ms late | <= 250 us | 0; 0 | 0; 0 | 0; 0 | startup_slow | extracted |
+| slow start-up: nbias and pbias against a 20 us power-up | <= 2 mV | 0.004 | 0.003 | 0.006 | startup_slow | extracted |
 | SAR bench around the model (sar.failures) | 0 | 0 | | | sar | model (the bench's own parameter sets) |
 | reset test, unknown outputs | 0 | 0 | | | reset | RTL (Icarus) |
 | SAR through the stock flow: routing violations | 0 | 0 | | | flow | routed (OpenROAD) |
@@ -95,31 +98,49 @@ int_rst and chop are static), so the filter is a time-invariant circuit there an
 the logic's own switching noise on the supply is not simulated. The stretch goal for noise (500
 uVrms) is missed at ff_hot.
 
+The bias has one operating point. From a supply that rises over 10 ms, or with iref arriving 1 ms
+after the supply, nbias and pbias end within 6 uV of a 20 us power-up's at every corner, and every
+output common mode is within 20 mV of vcm as soon as the supply and iref are up (bench
+startup_slow, code 32, cal_en = 0, from zero). The bias chain has no loop but dac6's
+break-before-make latch, which cal_en holds.
+
 ### The model against the transistors
 
 | row | limit | tt | ss_cold | ff_hot | on |
 |---|---|---|---|---|---|
-| model_agreement: model cutoff against the transistor .ac at the same code | +-3 % | -0.142 | -0.125 | -0.075 | model |
-| the model's own calibration: code; cutoff | | 21; 148.5 Hz | 21; 148.2 Hz | 19; 144.7 Hz | model |
-| mismatch_cutoff: model.fc_hz over 20 fixed seeds at tt | 138-162 Hz every sample | 143.5-149.6 Hz, 20 of 20, sigma 1.08 % | | | model |
+| model_agreement: model cutoff against the transistor .ac at the same code | +-3 % | -0.55 | -0.11 | -0.08 | model |
+| the model's own calibration: code; cutoff | | 21; 147.9 Hz | 21; 148.2 Hz | 19; 144.7 Hz | model |
+| the transistor .ac at that code | | 148.7 Hz | 148.3 Hz | 144.8 Hz | extracted |
+| mismatch_cutoff: model.fc_hz over 20 fixed seeds at tt | 138-162 Hz every sample | 143.5-153.3 Hz, 20 of 20, sigma 1.77 % | | | model |
 
-From development runs of the model bench (`signoff sim benches/model.toml model`, commit 58903dd,
-extracted gm_cell; the 20 samples in docs/mismatch-transistor.md); the bench is outside CI (three
-corners and 20 samples are hours of ngspice), so both rows stand in signoff/pending with these
-figures.
+From the model bench in the same CI run (commit 4b67719, extracted gm_cell). Each run measures the
+model's parameters on its own draw of the whole circuit, with nbias and the cells' outputs held:
+
+| parameter at the model's code | tt | ss_cold | ff_hot | over 20 seeds at tt |
+|---|---|---|---|---|
+| comparator trip on the window's own ramp (offset and lag), mV | 0.63 | -0.08 | 0.40 | mean 0.65, sigma 0.61 |
+| the window's own gain K_WIN - 1, residual included, % | 1.45 | 1.52 | 0.42 | sigma 0.15 |
+| the replica's bias settling after a code step, share of the step's G change, % | 10.4 | 10.1 | 10.3 | 9.9-11.0 |
+
+The settling term is the replica's nbias_r still moving towards the new code when the ramp starts,
+4 periods after the SAR changed it. It moves each trial's ramp by about 0.25 mV a code of the
+step, so the model carries it (docs/notes.md, "the model's cutoff spread was narrower than the
+circuit's").
 
 ![response at the three corners](response.png)
 
 The calibrated response at each corner: the model's biquad on the G1..G4, gX, C1 and C2 that the
 model bench measured on the transistors at the model's code (model), with the transistor .ac's -3
-dB point as a dot (extracted); drawn by benches/plot_datasheet.py from those model bench runs.
+dB point as a dot (extracted); drawn by benches/plot_datasheet.py from the CI run's model bench
+corner runs (commit 4b67719).
 
 ![mismatch](mismatch_hist.png)
 
-The model bench over 20 fixed seeds at tt (model; docs/mismatch-transistor.md, drawn by
-benches/plot_datasheet.py): the model's calibrated cutoff and the transistor .ac at the model's
-code, sample by sample. The whole circuit's own calibration over the same seeds (schematic logic,
-extracted gm_cell, run at commit ceaa1ad with the same circuits): 143.8-153.1 Hz, sigma 1.74 %.
+The model bench over 20 fixed seeds at tt (model, the CI run of commit 4b67719) against the whole
+circuit's own calibration on the same seeds (the calibrated command's calibration and .ac at its
+code, extracted gm_cell, commit 102cb80); drawn by benches/plot_datasheet.py. Sample by sample in
+docs/mismatch-transistor.md: the codes agree in 20 of 20, sigma 1.77 % (model) against 1.74 %
+(transistor), model within -0.28 to +0.15 % of the transistor cutoff.
 
 The model's signal path (large-signal tables, node offsets, seeded noise from .noise) carries an
 ECG-like record of 12 s and the cutoff at every code at each corner: docs/model-records.md (model,
@@ -145,15 +166,16 @@ calibrate).
 
 ## Open items
 
-signoff/pending lists what is still open, each with its figure; CI prints it. In short: the model
-bench's two rows (mismatch_cutoff, model_agreement) are met but measured outside CI only; the
-later 40 Hz range is not built; and the design's own budget lines are missed or not yet examined
-(the 3 % cutoff budget, the cell's linear range, its flicker corner, a possible second bias
-point, operating-point fallbacks, leakage with bias off). Four planted faults (a floating CM load
+signoff/pending lists what is still open, each with its figure; CI prints it. The locked rows are
+all met in CI (SIGNOFF PASS laoris and gm_cell). Open: the later 40 Hz range, two conventions of
+the specification not built yet (the project's own layout-rule script, the review table in
+doc/design_review.rst), and the design's own budget lines (the 3 % cutoff budget, the cell's
+linear range, its flicker corner, leakage with bias off). Four planted faults (a floating CM load
 in the filter, an untrimmed C_R unit, the SAR's window one period short, a crossed unit in the
 gm_cell's layout) are each caught in the CI run (review table, "Planted faults"). The release
-bars: `signoff run signoff/laoris.toml --release`, run once (docs/release-run.md), ends SIGNOFF
-FAIL on those two rows alone; no release is cut.
+bars (`signoff run signoff/laoris.toml --release`) were run once before the model bench was in CI
+(docs/release-run.md): SIGNOFF FAIL on its two rows alone; they have not been run since, and no
+release is cut.
 
 ## Layout
 

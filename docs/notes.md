@@ -609,3 +609,41 @@ Fix: none in the circuit. New bench startup_slow at every corner (vdd over 10 ms
 nbias and pbias within 6 uV of a 20 us power-up's, every output CM within 20 mV of vcm at once.
 A DC sweep of a forced nbias was stopped after 66 minutes without finishing; it is not needed for
 the conclusion.
+
+## 2026-12-25 model bench: a DC step of the whole circuit falls to gmin stepping
+Seen: a sweep point with chop, cal_en, a code line or nbias changed at once (nbias held or driven,
+outputs held) fell to dynamic gmin stepping, 6-10 s a point; 41 points with chop toggled at every
+point took 413 s. A cold point at cal_en = 0 failed gmin and source stepping even with nbias, X,
+OUT and the plates held (development runs of the model bench, tt).
+Cause: Newton cannot follow from the last point: the chop swaps the cell's nodes, the code lines
+steer up to 100 nA at once, and at cal_en = 0 the replica and the comparator are unbiased.
+Fix: chop, cal_en, the code lines and the bench current into nbias move in small steps along the
+sweep. The filter's G are taken at cal_en = 1 with nbias held at the cal_en = 0 point (pbias
+tracks nbias: G within 0.08 % of a cal_en = 0 measurement at tt, sample 1), and V0 comes from a
+transient after done. About ten gmin steppings remain in deck g.
+
+## 2026-12-25 model bench: the window's transient stopped at "timestep too small" as cmp rose
+Seen: deck w (gear, largest step 2 us) stopped with "Timestep too small ... trouble with node
+xip.xfilt.xg1.c1d" just as cmp rose, at tt, ss_cold and ff_hot; X and OUT free or not, itl4 = 100,
+gmin = 1e-10 and trap made no difference.
+Cause: not located. The node is a stack node of G1's CMFB tail on nbias; the comparator's
+regeneration probably reaches nbias through ibias_cmp and iref.
+Fix: largest step 1 us, which passed at the three corners and on 22 samples (20 fixed seeds and
+two of another seed). Where the error still comes, the deck runs once more with backward Euler
+(which passed at tt) and the log says so.
+
+## 2026-12-25 model: the model's cutoff spread was narrower than the circuit's
+Seen: over 20 fixed seeds at tt the whole circuit's own calibration had a cutoff sigma of 1.74 %
+and the model 1.08 %; the codes differed in samples 3, 9, 14, 18 and 20, by one code each.
+Cause: two terms the model lacked, found by rerunning the model in Icarus on each sample's saved
+parameters with one term left out. The comparator's trip as the whole circuit draws it, on the
+window's own ramp (sigma 0.61 mV against 0.38 mV of the comparator's bench alone): without it 7
+of 20 codes differ. And the replica's bias settling after each code step: the SAR's RESET is 4
+periods, and nbias_r is still moving towards the new code when the ramp starts, by about 10 % of
+the step's G change (F_SETTLE): without it 4 of 20 differ. The calibrated command's trial margins
+at tt, sample 1 differ from a window started at DC by about 0.25 mV per code of the step from the
+previous trial (-3.7, +2.1, -1.0, +0.5, -0.28 mV).
+Fix: the model bench measures both on each sample (deck w: the trip where cmp rises on window A's
+ramp; window C after one trial at the next code against window A), and the model uses them: codes
+equal in 20 of 20 samples, sigma 1.77 % against the circuit's 1.74 %, model against transistor
+-0.28 to +0.15 % (docs/mismatch-transistor.md).

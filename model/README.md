@@ -21,9 +21,11 @@ The filter's G are measured at cal_en = 1 with nbias held at the cal_en = 0 poin
 nbias across cal_en, and the G measured at cal_en = 0 (development run, tt sample 1) differ by 0.05
 to 0.08 %.
 
-Development runs (2026-12-25, uncommitted tree on 2555014, extracted gm_cell, `signoff sim
-signoff/laoris.toml model --corner tt,ss_cold,ff_hot --samples 0`): the model ends at code 21 / 21 /
-19 at tt / ss_cold / ff_hot, model.match_pct -0.55 / -0.11 / -0.08 %; 5.1 to 5.8 min of ngspice a
+The clean-clone CI run of commit 4b67719 (extracted gm_cell) gave the same figures as the
+development runs below: the model ends at code 21 / 21 / 19 at tt / ss_cold / ff_hot,
+model.match_pct -0.55 / -0.11 / -0.08 %, and model.fc_hz 143.5-153.3 Hz over the 20 samples.
+Development runs (2026-12-25, `signoff sim signoff/laoris.toml model --corner tt,ss_cold,ff_hot
+--samples 0`, then `--samples 20`): 5.1 to 5.8 min of ngspice a
 corner run; a sample run 196-363 s of ngspice, mean 264 s, three runs side by side on a loaded
 machine (deck g 72-112 s, c 16-27 s, w 92-128 s, repeated in 7 of 20 samples where the window's
 terms moved the code). Over the 20 samples at tt (`--samples 20`) the model ends at the whole
