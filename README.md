@@ -83,9 +83,9 @@ with estimated wire loads. "Schematic": no extracted device in the bench.
 
 The gm_cell configuration (signoff/gm_cell.toml) passes: DRC clean, LVS match, the cell's DC gain
 as drawn, and its planted layout fault caught. Planted faults caught in CI: a floating CM load
-in the filter (cmfb row), an untrimmed C_R unit that moves the model's cutoff by +7.1 % (caps
-row), the SAR's window one period short (sar row), and the gm_cell's crossed unit (LVS). The
-noise stretch goal is missed at ff_hot.
+in the filter (cmfb row), an untrimmed C_R unit (caps row; it moved the previous model bench's
+cutoff by +7.1 %), the SAR's window one period short (sar row), and the gm_cell's crossed unit
+(LVS). The noise stretch goal is missed at ff_hot.
 
 The model bench (benches/model.py) runs in CI at the three corners and on 20 fixed seeds at tt.
 Each run measures its own parameters on one draw of the whole circuit, with nbias and the cells'
