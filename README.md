@@ -153,10 +153,12 @@ OPEN means that everything that failed stands in signoff/pending, which CI print
 
 CI (`.ci/run`, which calls `make test`) took 35 min 42 s (2142 s) on 8 cores on a clean clone
 (2026-12-25, commit 4b67719): SIGNOFF PASS gm_cell, SIGNOFF PASS laoris; the table above is from
-that run. That is over the 30 minutes that CI aims at. The model bench's 23 runs took about 122
-core-minutes of the run's roughly 256 (each run's wall time on the loaded machine, summed): a
-sample run 3.8-8.3 min and a corner run 5.3-6.2 min there, against about 4.4 and 5.5 min side by
-side in development runs and a goal of about 2 and 6 min. Most of a run is two decks: the DC sweep
+that run. A second clean-clone run after the documents changed (commit a73adbc) took 31 min 3 s
+(1863 s) with the same verdicts and figures. Both are over the 30 minutes that CI aims at (open
+item ci_time). The model bench's 23 runs took about 122 and 100 core-minutes of the two runs (each
+run's wall time on the loaded machine, summed): a sample run 3.1-8.3 min and a corner run 4.6-6.2
+min there, against about 4.4 and 5.5 min side by side in development runs and a goal of about 2
+and 6 min. Most of a run is two decks: the DC sweep
 for G and nbias (100-145 s, about ten of its points fall to gmin stepping) and the window's
 transient at steps of at most 1 us (110-200 s, run twice where the window's terms move the
 model's code, 7 of 20 samples). The benches listed before it (calibration, calibrated, startup)
