@@ -35,7 +35,9 @@ trip of the tt corner in every sample 7 of the 20 codes differ, and with F_SETTL
 
 The signal path's bench (benches/model_path.py, the earlier whole-circuit bench) is outside CI: it
 measures the large-signal tables and noise for `make model-records` on the netlists of a model
-bench run at each corner.
+bench run at each corner. It still finds the comparator's offset by a DC sweep through the trip, which
+in the comparator's own bench fell to ngspice's transient fallback at the flipping step in 9 of 23
+runs (design notes); it has not been rerun since the model bench was rebuilt.
 
 The signal path. `laoris_filter` (same file) integrates the biquad's state equations in time with
 each cell's large-signal current as a table, the nodes' offset currents, and noise currents into
