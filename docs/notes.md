@@ -647,3 +647,13 @@ Fix: the model bench measures both on each sample (deck w: the trip where cmp ri
 ramp; window C after one trial at the next code against window A), and the model uses them: codes
 equal in 20 of 20 samples, sigma 1.77 % against the circuit's 1.74 %, model against transistor
 -0.28 to +0.15 % (docs/mismatch-transistor.md).
+
+## 2026-12-25 CI: the model bench in CI takes the run past 30 minutes
+Seen: the clean-clone CI took 35 min 42 s (commit 4b67719) and 31 min 3 s (commit a73adbc) on 8
+cores, against the 30 minutes it aims at; both green, SIGNOFF PASS.
+Cause: the model bench's 23 runs take about 100-122 of a run's 230-256 core-minutes. A sample run
+is 3.1-8.3 min on the loaded machine against a goal of about 2: deck g's DC sweep has about ten
+points that fall to gmin stepping (100-145 s), and deck w's transient runs at steps of at most
+1 us (110-200 s) and is repeated in 7 of 20 samples where the window's terms move the code.
+Fix: not yet. Raising or lowering deck g's iteration limit (itl2 400, 25, 10) saved at most 16 %
+or cost three times more (tt, sample 1). Open item ci_time.
