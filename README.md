@@ -154,8 +154,9 @@ OPEN means that everything that failed stands in signoff/pending, which CI print
 CI (`.ci/run`, which calls `make test`) took 35 min 42 s (2142 s) on 8 cores on a clean clone
 (2026-12-25, commit 4b67719): SIGNOFF PASS gm_cell, SIGNOFF PASS laoris; the table above is from
 that run. A second clean-clone run after the documents changed (commit a73adbc) took 31 min 3 s
-(1863 s) with the same verdicts and figures. Both are over the 30 minutes that CI aims at (open
-item ci_time). The model bench's 23 runs took about 122 and 100 core-minutes of the two runs (each
+(1863 s), and a third on commit 29317e1 29 min 32 s (1772 s), with the same verdicts. The
+first two are over the 30 minutes that CI aims at and the third is just inside it, so the run's
+time stands as an open item (ci_time). The model bench's 23 runs took about 122 and 100 core-minutes of the two runs (each
 run's wall time on the loaded machine, summed): a sample run 3.1-8.3 min and a corner run 4.6-6.2
 min there, against about 4.4 and 5.5 min side by side in development runs and a goal of about 2
 and 6 min. Most of a run is two decks: the DC sweep

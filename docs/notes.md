@@ -650,7 +650,8 @@ equal in 20 of 20 samples, sigma 1.77 % against the circuit's 1.74 %, model agai
 
 ## 2026-12-25 CI: the model bench in CI takes the run past 30 minutes
 Seen: the clean-clone CI took 35 min 42 s (commit 4b67719) and 31 min 3 s (commit a73adbc) on 8
-cores, against the 30 minutes it aims at; both green, SIGNOFF PASS.
+cores, against the 30 minutes it aims at; a third (commit 29317e1) took 29 min 32 s. All green,
+SIGNOFF PASS.
 Cause: the model bench's 23 runs take about 100-122 of a run's 230-256 core-minutes. A sample run
 is 3.1-8.3 min on the loaded machine against a goal of about 2: deck g's DC sweep has about ten
 points that fall to gmin stepping (100-145 s), and deck w's transient runs at steps of at most
