@@ -2,11 +2,11 @@
 #   make         the calibration SAR compiled for ngspice's d_cosim (Icarus)
 #   make layout  the gm_cell layout from layout/gm_cell.tcl (Magic) into build/gds/gm_cell.gds
 #   make test    own tests, then `signoff run` on each configuration in signoff/, then the open list
-#   make demo    the whole circuit calibrating at typical: code, time, gain, and a plot
+#   make demo    the whole circuit calibrating at typical: code, time, gain, cutoff, and a plot
 #   make logic-benches  the SAR's self-checking bench and reset test (Icarus)
 #   make flow    the SAR through the stock OpenROAD flow (ORFS) into build/flow/ (about 1.5 min)
 # Outside CI (long; each writes its record under docs/):
-#   make crossings             the calibrated bench at process x supply x temperature x passives
+#   make crossings             the calibration bench at process x supply x temperature x passives
 #                              and iref +-20 % (docs/crossings.md)
 #   make model-bench           the model bench (benches/model.py, in signoff/laoris.toml) at tt
 #   make model-records         the model bench at tt, ss_cold and ff_hot, the signal path's bench
@@ -15,7 +15,7 @@
 #                              (docs/model-records.md, docs/model-records.png; about 1 h, 2 cores)
 #   make no-clock              the whole circuit with the SAR never clocked: code 32, gain at 150 Hz
 #                              at tt, ss_cold and ff_hot (benches/no_clock.toml)
-#   make mismatch-transistor   the calibrated bench and the model bench on the same 20 seeds at tt
+#   make mismatch-transistor   the calibration bench and the model bench on the same 20 seeds at tt
 #                              (docs/mismatch-transistor.md)
 SHELL := /bin/bash
 .SHELLFLAGS := -e -o pipefail -c
@@ -48,7 +48,7 @@ test: rtl synth-check unit layout
 	echo "== open items (signoff/pending)"; cat signoff/pending; \
 	exit $$status
 
-demo: rtl
+demo: rtl layout
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install -q matplotlib
 	signoff sim signoff/laoris.toml calibration --corner tt | tee build/demo.log
 	$(PYTHON) benches/plot_calibration.py build/signoff/laoris.sim.calibration build/demo

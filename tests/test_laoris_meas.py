@@ -143,8 +143,7 @@ def test_inoise_read_from_a_garbled_log_fails():
 
 
 # -- the scripts that use the readers ---------------------------------------------------------------
-import calibrated as cal_cmd  # noqa: E402
-import calibration_post  # noqa: E402
+import calibration as cal_cmd  # noqa: E402
 
 
 def test_code_params_known_answer_and_bit_order():
@@ -154,33 +153,40 @@ def test_code_params_known_answer_and_bit_order():
     assert cal_cmd.code_params(32).split()[1] == "c5=1"
 
 
-def _run_log(fourier_log, lines):
-    return "".join("b%d_v               =  %s\n" % (k, v) for k, v in zip(range(5, -1, -1), lines)) \
-        + fourier_log
+def _tone_log(fourier_log, lines, done="1.2"):
+    """The tone deck's log as ngspice prints it: meas lines, echoes, trial lines, fourier tables."""
+    period = 1 / 128e3
+    starts = [0.35e-3 + 70 * period * k for k in range(6)]
+    meas = "".join("b%d_v               =  %s\n" % (k, v) for k, v in zip(range(5, -1, -1), lines))
+    return ("time_ms = 3.55\ndone_cm_step_mv = 8.25\npower_uw = 0.93\n"
+            + "done_v               =  %s\n" % done + meas
+            + _trial_log(starts, [1.5, -0.25, 3, -4, 0.125, -0.5]) + "\n" + fourier_log)
 
 
-def test_calibration_post_known_answer(fourier_log, tmp_path, capsys):
-    log = tmp_path / "run.log"
-    log.write_text(_run_log(fourier_log, ["1.0e-7", "1.2", "1e-7", "1.2", "1.2", "2e-7"]))
-    assert calibration_post.main(str(log), 1.2) == 0
-    out = capsys.readouterr().out.split("\n")
-    assert "code = 22" in out
-    g = [l for l in out if l.startswith("gain_fc_db = ")]
-    assert len(g) == 1 and float(g[0].split("=")[1]) == pytest.approx(-3.0103, abs=0.005)
+def test_tone_figures_known_answer(fourier_log):
+    figs = cal_cmd.tone_figures(_tone_log(fourier_log, ["1.0e-7", "1.2", "1e-7", "1.2", "1.2",
+                                                        "2e-7"]), 1.2)
+    names = [n for n, _ in figs]
+    assert names[:5] == ["time_ms", "code", "gain_fc_db", "power_uw", "done_cm_step_mv"]
+    got = dict(figs)
+    assert got["code"] == 22
+    assert got["gain_fc_db"] == pytest.approx(-3.0103, abs=0.005)
+    assert (got["time_ms"], got["power_uw"], got["done_cm_step_mv"]) == (3.55, 0.93, 8.25)
+    assert [got["trial%d_margin_mv" % k] for k in range(1, 7)] == [1.5, -0.25, 3, -4, 0.125, -0.5]
 
 
-def test_calibration_post_refuses_missing_or_mid_level_line(fourier_log, tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text(_run_log(fourier_log, ["1e-7", "1.2", "1e-7", "0.6", "1.2", "0"]))
+def test_tone_figures_refuse_done_low_missing_or_mid_level_line(fourier_log):
+    good = ["1e-7", "1.2", "1e-7", "1.2", "1.2", "0"]
     with pytest.raises(lm.MeasureError):
-        calibration_post.main(str(log), 1.2)
-    log.write_text(_run_log(fourier_log, ["1e-7", "1.2", "1e-7", "1.2", "1.2", "0"])
-                   .replace("b3_v", "b3_x"))
+        cal_cmd.tone_figures(_tone_log(fourier_log, good, done="0.3"), 1.2)
     with pytest.raises(lm.MeasureError):
-        calibration_post.main(str(log), 1.2)
-    log.write_text(_run_log("", ["1e-7", "1.2", "1e-7", "1.2", "1.2", "0"]))
+        cal_cmd.tone_figures(_tone_log(fourier_log, ["1e-7", "1.2", "1e-7", "0.6", "1.2", "0"]), 1.2)
     with pytest.raises(lm.MeasureError):
-        calibration_post.main(str(log), 1.2)
+        cal_cmd.tone_figures(_tone_log(fourier_log, good).replace("b3_v", "b3_x"), 1.2)
+    with pytest.raises(lm.MeasureError):
+        cal_cmd.tone_figures(_tone_log("", good), 1.2)
+    with pytest.raises(lm.MeasureError):
+        cal_cmd.tone_figures(_tone_log(fourier_log, good).replace("power_uw", "power_x"), 1.2)
 
 
 def test_iref_param_default_override_and_garbled(monkeypatch):

@@ -1,19 +1,23 @@
 #!/usr/bin/env python3
-"""calibrated: the filter's figures at the code that the whole circuit calibrates itself to.
+"""calibration: the whole circuit calibrating itself, and the filter's figures at the code it found.
 
-1. calibrated/cal.spice: the whole circuit (SAR in d_cosim) for 4 ms from power-up; done must be
-   high at 4 ms, and the code is read off the six code lines there.
-2. calibrated/ac.spice at that code: fc_hz, after the sign check of design review R9; again at
+1. calibration/tone.spice: the whole circuit (SAR in d_cosim) from power-up, rst_n released at
+   0.1 ms, with a 150 Hz tone of 100 mVpp differential from t = 0, for 20 ms. done must be high at
+   19.99 ms; prints time_ms, code (the six code lines there), gain_fc_db (fourier fundamentals of
+   v(outp,outn) over v(inp,inn) on the last whole period), power_uw, done_cm_step_mv and each
+   trial's margin.
+2. calibration/ac.spice at that code: fc_hz, after the sign check of design review R9; again at
    code 32 for fc_untrimmed_hz (printed for the datasheet, gates nothing).
-3. calibrated/thd.spice: thd_pct, harmonics 2-9 of a 20 Hz, 100 mVpp differential tone.
-4. calibrated/noise.spice: noise_uvrms = ngspice's inoise_total over 0.5 Hz-1 kHz (the
+3. calibration/thd.spice: thd_pct, harmonics 2-9 of a 20 Hz, 100 mVpp differential tone.
+4. calibration/noise.spice: noise_uvrms = ngspice's inoise_total over 0.5 Hz-1 kHz (the
    specification's input-referred noise by .noise), and out_noise_referred_uvrms = onoise_total /
    |H(10 Hz)|, for the datasheet.
+Decks 2-4 run side by side once step 1 has the code.
 
 signoff runs this once a corner with SIGNOFF_DIR, SIGNOFF_HEADER (models, temperature, seed,
-vdd) and SIGNOFF_NETLIST (the cells). Each deck is the header, the cells, the code as .params and
-the deck's body, run by ngspice in SIGNOFF_DIR with one thread. Any failed run or unreadable
-figure ends the script with a non-zero exit: a figure is never guessed.
+vdd) and SIGNOFF_NETLIST (the cells). Each deck is the header, the cells, iref_na and the code as
+.params and the deck's body, run by ngspice in SIGNOFF_DIR with one thread. Any failed run or
+unreadable figure ends the script with a non-zero exit: a figure is never guessed.
 """
 import concurrent.futures
 import os
@@ -27,7 +31,7 @@ sys.path.insert(0, HERE)
 import laoris_meas as lm  # noqa: E402
 
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
-TIMEOUT_S = {"cal": 1800, "ac": 600, "ac32": 600, "thd": 1200, "noise": 600}
+TIMEOUT_S = {"tone": 3000, "ac": 600, "ac32": 600, "thd": 1200, "noise": 600}
 
 
 def env(name):
@@ -64,13 +68,13 @@ def iref_param():
 
 
 def run_deck(d, tag, body, params=""):
+    """Header + cells + iref_na + params + body into d/tag.spice; ngspice -b; the log's text."""
     params = iref_param() + params
-    """Header + cells + params + body into d/tag.spice; ngspice -b; the log's text."""
     with open(env("SIGNOFF_HEADER")) as f:
         header = f.read()
     with open(env("SIGNOFF_NETLIST")) as f:
         cells = f.read()
-    with open(os.path.join(HERE, "calibrated", body)) as f:
+    with open(os.path.join(HERE, "calibration", body)) as f:
         text = f.read()
     # The logic harness names the compiled SAR by $ROOT, which only signoff's own decks expand:
     # inline it here with the project's root written out.
@@ -108,28 +112,39 @@ def run_deck(d, tag, body, params=""):
     return out
 
 
+def tone_figures(text, vdd):
+    """Step 1's figures from the tone deck's log, in print order: done high at 19.99 ms, then
+    time_ms, code, gain_fc_db, power_uw, done_cm_step_mv and each trial's margin."""
+    if lm.read_figure(text, "done_v") < 0.8 * vdd:
+        raise lm.MeasureError("tone: done is not high at 19.99 ms")
+    lines = [lm.read_figure(text, "b%d_v" % k) for k in range(5, -1, -1)]
+    figs = [("time_ms", lm.read_figure(text, "time_ms")),
+            ("code", lm.code_from_lines(lines, vdd)),
+            ("gain_fc_db", lm.gain_db(lm.parse_fourier(text), "vo", "vi")),
+            ("power_uw", lm.read_figure(text, "power_uw")),
+            ("done_cm_step_mv", lm.read_figure(text, "done_cm_step_mv"))]
+    figs += [("trial%d_margin_mv" % k, m) for k, m in enumerate(lm.trial_margins(text), 1)]
+    return figs
+
+
 def main():
     d = env("SIGNOFF_DIR")
     vdd = float(env("SIGNOFF_VDD"))
     write_spiceinit(d)
 
-    cal = run_deck(d, "cal", "cal.spice")
-    if lm.read_figure(cal, "done_v") < 0.8 * vdd:
-        raise lm.MeasureError("cal: done is not high at 4 ms")
-    lines = [lm.read_figure(cal, "b%d_v" % k) for k in range(5, -1, -1)]
-    code = lm.code_from_lines(lines, vdd)
-    print("code = %d" % code)
-    for k, m in enumerate(lm.trial_margins(cal), 1):
-        print("trial%d_margin_mv = %.5g" % (k, m))
+    figs = tone_figures(run_deck(d, "tone", "tone.spice"), vdd)
+    for name, v in figs:
+        print("code = %d" % v if name == "code" else "%s = %.6g" % (name, v))
+    code = dict(figs)["code"]
 
     jobs = {"ac": ("ac.spice", code), "ac32": ("ac.spice", 32), "thd": ("thd.spice", code),
             "noise": ("noise.spice", code)}
     # the mismatch record (mismatch_compare.py, outside CI) needs the code and its .ac alone
-    only = os.environ.get("LAORIS_CALIBRATED_DECKS")
+    only = os.environ.get("LAORIS_CALIBRATION_DECKS")
     if only is not None:
         names = only.split(",")
         if not names or any(n not in jobs for n in names):
-            raise lm.MeasureError("LAORIS_CALIBRATED_DECKS = %r: decks are %s" % (only, ",".join(jobs)))
+            raise lm.MeasureError("LAORIS_CALIBRATION_DECKS = %r: decks are %s" % (only, ",".join(jobs)))
         jobs = {n: jobs[n] for n in names}
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
         futs = {t: pool.submit(run_deck, d, t, b, code_params(c)) for t, (b, c) in jobs.items()}
@@ -142,7 +157,7 @@ def main():
         print("%s = %.4g" % (name, lm.read_figure(logs[tag], "fc_hz")))
 
     if only is not None:
-        print("note: decks run: cal,%s (LAORIS_CALIBRATED_DECKS)" % only)
+        print("note: decks run: tone,%s (LAORIS_CALIBRATION_DECKS)" % only)
         return 0
     tables = lm.parse_fourier(logs["thd"])
     print("thd_pct = %.4g" % lm.thd_pct(tables, "vo"))
@@ -159,5 +174,5 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except lm.MeasureError as e:
-        print("calibrated: %s" % e, file=sys.stderr)
+        print("calibration: %s" % e, file=sys.stderr)
         sys.exit(1)

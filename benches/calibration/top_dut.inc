@@ -1,5 +1,5 @@
-* The whole IP as it runs after calibration, for the calibrated command's ac, thd and noise decks.
-* The top instance comes first, as in the command's calibration deck, so every deck of one run
+* The whole IP as it runs after calibration, for the calibration command's ac, thd and noise decks.
+* The top instance comes first, as in the command's tone deck, so every deck of one run
 * draws the same devices (mismatch draws follow instance order; design review R18). The code lines
 * (params c5..c0) and cal_en = 0 come from DC sources, as the SAR leaves them after done: dac6's
 * half unit on, replica and comparator off. The chip's 100 nA reference sink, a 10 kOhm source per
@@ -10,7 +10,7 @@
 .include circuits/laoris.spice
 Xip   vdd 0 inp inn outp outn iref b5 b4 b3 b2 b1 b0 cal_en int_rst chop cmp laoris
 Vdd   vdd 0 {vdd}
-Iref  iref 0 {iref_na*1n}                ; the chip sinks Iref (100 nA; iref_na from calibrated.py) out of the iref pin
+Iref  iref 0 {iref_na*1n}                ; the chip sinks Iref (100 nA; iref_na from calibration.py) out of the iref pin
 Vb5   b5 0 {c5*vdd}                     ; code lines, as the SAR leaves them after done
 Vb4   b4 0 {c4*vdd}
 Vb3   b3 0 {c3*vdd}
@@ -30,7 +30,7 @@ Cln   outn 0 0.5p
 .option method=gear reltol=1e-4 rshunt=1e12   ; 1 TOhm from every node: DC points of the MOhm-GOhm nodes (1 pS against 20 nS)
 * Starting guesses for the operating point: the ladder taps and the filter nodes at their common
 * mode (ngspice's DC solver otherwise can settle on a false point of the MOhm ladder at ss, 0 C;
-* the passband check of calibrated.py would refuse such a run).
+* the passband check of calibration.py would refuse such a run).
 .nodeset v(xip.vcm)={vdd/2} v(xip.vrefp)={13*vdd/24} v(xip.vrefn)={11*vdd/24}
 .nodeset v(xip.vip)={49*vdd/96} v(xip.vin)={47*vdd/96}
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(xip.xfilt.xp)={vdd/2} v(xip.xfilt.xn)={vdd/2}

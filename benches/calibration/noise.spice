@@ -1,12 +1,12 @@
-Laoris calibrated: input-referred noise, 0.5 Hz to 1 kHz, at the calibrated code
-* calibrated.py prepends the corner's header, the cells and .param c5..c0. .noise of v(outp,outn)
+Laoris calibration, step 4: input-referred noise, 0.5 Hz to 1 kHz, at the calibrated code
+* calibration.py prepends the corner's header, the cells and .param c5..c0. .noise of v(outp,outn)
 * against the differential source Vd, 0.5 Hz to 1 kHz. The row's figure is ngspice's inoise_total:
 * the input-referred noise as .noise defines it (output noise referred through |H(f)| at each
 * frequency; architecture, "Revision after the first cut"; design review R15). The output noise
 * referred through the passband gain |H(10 Hz)| (an .ac point) is printed beside it for the
 * datasheet and gates nothing. Noise of the clocked logic is not simulated (ngspice has no periodic
 * noise analysis; the SAR is idle after done).
-.include benches/calibrated/top_dut.inc
+.include benches/calibration/top_dut.inc
 Vd d 0 dc 0 ac 1
 .control
 set num_threads=1

@@ -1,9 +1,9 @@
-Laoris calibrated: THD for 100 mVpp differential at 20 Hz, at the calibrated code
-* calibrated.py prepends the corner's header, the cells and .param c5..c0. Two periods (100 ms;
+Laoris calibration, step 3: THD for 100 mVpp differential at 20 Hz, at the calibrated code
+* calibration.py prepends the corner's header, the cells and .param c5..c0. Two periods (100 ms;
 * the filter settles in a few ms from its DC point), max step 50 us (1000 points a period, 110 a
-* period of the 9th harmonic); ngspice's fourier over the last period; calibrated.py takes
+* period of the 9th harmonic); ngspice's fourier over the last period; calibration.py takes
 * harmonics 2-9. Three periods at 20 us gave 0.2037 % at tt, this deck 0.2049 %.
-.include benches/calibrated/top_dut.inc
+.include benches/calibration/top_dut.inc
 Vd d 0 dc 0 sin(0 50m 20)                ; 100 mVpp differential
 .control
 set num_threads=1

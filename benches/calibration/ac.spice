@@ -1,8 +1,8 @@
-Laoris calibrated: -3 dB cutoff of the filter at a given code
-* calibrated.py prepends the corner's header, the cells and .param c5..c0 (the code), and runs it
+Laoris calibration, step 2: -3 dB cutoff of the filter at a given code
+* calibration.py prepends the corner's header, the cells and .param c5..c0 (the code), and runs it
 * at the calibrated code and at code 32 (untrimmed). fc is 3.0103 dB below the 1 Hz gain, 200 points a decade; the 1 Hz gain
 * and phase are printed for the sign check (design review R9).
-.include benches/calibrated/top_dut.inc
+.include benches/calibration/top_dut.inc
 Vd d 0 dc 0 ac 1
 .control
 set num_threads=1

@@ -53,14 +53,14 @@ with estimated wire loads. "Schematic": no extracted device in the bench.
 |---|---|---|---|---|---|---|
 | calibration time, reset release to done | <= 4 ms | 3.55 | 3.55 | 3.55 | calibration | extracted |
 | calibrated code | 1..62 | 21 | 21 | 19 | calibration | extracted |
-| gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
+| gain after calibration, whole circuit, 150 Hz tone of 100 mVpp differential | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
 | power after calibration | <= 12 uW (tt) | 0.93 | 0.77 | 1.34 | calibration | extracted |
 | filter output CM error after done | <= 20 mV (own) | 8.3 | 16.5 | 4.2 | calibration | extracted |
-| -3 dB cutoff at the calibrated code | 150 Hz +-5 % (budget 3 %) | 148.7 | 148.4 | 144.8 | calibrated | extracted |
-| cutoff untrimmed (code 32), for reference | none | 185.3 | 184.9 | 184.8 | calibrated | extracted |
-| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.20 | 0.25 | 0.13 | calibrated | extracted |
-| input-referred noise (inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibrated | extracted |
-| output noise over the passband gain, for reference | none | 90 | 85 | 115 | calibrated | extracted |
+| -3 dB cutoff at the calibrated code | 150 Hz +-5 % (budget 3 %) | 148.7 | 148.4 | 144.8 | calibration | extracted |
+| cutoff untrimmed (code 32), for reference | none | 185.3 | 184.9 | 184.8 | calibration | extracted |
+| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.20 | 0.25 | 0.13 | calibration | extracted |
+| input-referred noise (inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibration | extracted |
+| output noise over the passband gain, for reference | none | 90 | 85 | 115 | calibration | extracted |
 | CMFB phase margin, least of X, OUT, replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
 | start-up, worst output CM settling | <= 250 us | 153 | 177 | 144 | startup | extracted |
 | slow start-up: CM settling after vdd over 10 ms; after iref 1 ms late | <= 250 us (own) | 0; 0 | 0; 0 | 0; 0 | startup_slow | extracted |
@@ -128,19 +128,21 @@ extracted), drawn by benches/plot_calibration.py (`make demo` draws the same int
 
 Two commands, from the project's root:
 
-    make demo     # the whole circuit calibrating at typical: prints code, time and gain, and
-                  # writes build/demo/calibration.png (the replica's ramps and the output)
+    make demo     # builds the SAR and the gm_cell layout, then the whole circuit calibrating at
+                  # typical: prints code, time, gain, cutoff, THD and noise, and writes
+                  # build/demo/calibration.png (the replica's ramps and the output)
     make test     # builds the SAR and the gm_cell layout, runs the project's own tests, then
                   # `signoff run` on every configuration in signoff/, and prints signoff/pending;
                   # fails on SIGNOFF FAIL
 
 Also: `make logic-benches` (the SAR's two Icarus benches) and `make flow` (the SAR through the
-stock OpenROAD flow, about 1.5 min). Outside CI (long): `make crossings` (the calibrated command
+stock OpenROAD flow, about 1.5 min). Outside CI (long): `make crossings` (the calibration command
 over process x supply x temperature x passives and iref +-20 %, into docs/crossings.md), `make
 model-bench` (the model bench at tt, about 6 minutes on one core), `make no-clock` (the whole
-circuit with the SAR never clocked, three corners) and `make mismatch-transistor` (the calibrated
+circuit with the SAR never clocked, three corners) and `make mismatch-transistor` (the calibration
 command's calibration and .ac, and the model bench, on 20 seeds at tt, into
-docs/mismatch-transistor.md; about 2.2 hours on two cores for the calibrated side).
+docs/mismatch-transistor.md; it was last run when the whole circuit's side calibrated without the
+tone, about 2.2 hours on two cores for that side, and has not been run on the present command).
 
 The project needs, on the machine: ngspice 45 (with d_cosim and its Icarus bridge), Icarus
 Verilog, yosys with read_slang, Magic and Netgen, OpenROAD with the ORFS flow in `$FLOW_HOME`
@@ -168,7 +170,7 @@ start first, so the model runs fill the cores behind them and set the run's end.
 ## Layout of the project
 
 circuits/ (one block a file), layout/ (the gm_cell's Magic script and its make rules), benches/
-(ngspice decks, the calibrated command and its measurement code, the model bench, the SAR's
+(ngspice decks, the calibration command and its measurement code, the model bench, the SAR's
 Icarus benches, the flow bench, plot scripts), rtl/ (the SAR), model/ (the real-number model and
 its rules), flow/ (the SAR's OpenROAD flow script, configuration and constraints), signoff/
 (configurations, locked limits, open items), tests/ (tests of the measurement code, their cases,

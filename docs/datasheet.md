@@ -36,7 +36,7 @@ Analog block `laoris` (circuits/laoris.spice) and its logic `laoris_cal` (rtl/la
 | pin | dir | what |
 |---|---|---|
 | vdd, vss | supply | 1.08-1.32 V |
-| inp, inn | in | signal from the ECG preamplifier (characterised through 10 kOhm a side, CM vdd/2) |
+| inp, inn | in | signal from the ECG preamplifier (characterised through 10 kOhm a side, CM vdd/2); characterised up to 100 mVpp differential; larger inputs compress the cells and lower the gain near the cutoff |
 | outp, outn | out | filtered signal, CM vdd/2 (characterised into 0.5 pF a side) |
 | iref | in | bias: a 100 nA sink from the chip (+-20 % characterised outside CI) |
 | b5..b0 | in (from logic) | the DAC code, through the chip's buffers |
@@ -54,6 +54,10 @@ Analog block `laoris` (circuits/laoris.spice) and its logic `laoris_cal` (rtl/la
 
 vdd 1.08-1.32 V, 0-70 C, iref 100 nA (sink), clock 128 kHz. With no clock the logic holds code 32
 and cal_en = 0 from the reset level alone, so the filter works untrimmed (below).
+
+The code is held from done until the next reset or recal, and G at a held code moves with
+temperature, so the cutoff is within +-5 % at the temperature of the last search; a chip whose
+temperature moves after power-up must assert recal.
 
 ## Calibration timing
 
@@ -79,10 +83,10 @@ commit 4b67719, 35 min 42 s on 8 cores).
 |---|---|---|---|---|---|---|
 | calibration time, reset release to done | <= 4 ms | 3.55 | 3.55 | 3.55 | calibration | extracted |
 | calibrated code | 1..62 | 21 | 21 | 19 | calibration | extracted |
-| gain at 150 Hz after calibration, whole circuit | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
-| -3 dB cutoff at the calibrated code | 150 Hz +-5 % | 148.7 | 148.4 | 144.8 | calibrated | extracted |
-| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.20 | 0.25 | 0.13 | calibrated | extracted |
-| input-referred noise (.noise inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibrated | extracted |
+| gain after calibration, whole circuit, 150 Hz tone of 100 mVpp differential | -3 +-1 dB | -3.24 | -3.27 | -3.47 | calibration | extracted |
+| -3 dB cutoff at the calibrated code | 150 Hz +-5 % | 148.7 | 148.4 | 144.8 | calibration | extracted |
+| THD, 100 mVpp differential, 20 Hz | < 1.5 % (stretch 0.5) | 0.20 | 0.25 | 0.13 | calibration | extracted |
+| input-referred noise (.noise inoise_total), 0.5 Hz-1 kHz | <= 800 uVrms (stretch 500) | 482 | 439 | 614 | calibration | extracted |
 | CMFB phase margin, least of X, OUT and the replica | >= 50 deg | 75.7 | 79.3 | 73.2 | cmfb | extracted |
 | power after calibration | <= 12 uW at tt | 0.93 | 0.77 | 1.34 | calibration | extracted |
 | start-up, worst output CM settling | <= 250 us | 153 | 177 | 144 | startup | extracted |
