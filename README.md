@@ -43,7 +43,7 @@ and the clock.
 
 The datasheet (docs/datasheet.md) has every figure of the specification with its limit, what it
 was simulated on and the run that made it; this table is its summary, from the whole `signoff
-run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone, 2026-12-25, commit 4b67719), at the three locked
+run` of signoff/laoris.toml in CI (`.ci/run` on a clean clone, 2026-12-25, commit 2047113), at the three locked
 corners: tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, 0 C, passives wcs) and ff_hot (ff, 1.32 V, 70 C,
 passives bcs). "Extracted": the gm_cell is simulated as extracted from its layout (every cell of
 the filter and the replica); dac6, the comparator, the ladder and the levels above are schematic,
@@ -97,8 +97,8 @@ and the filter's G1..G4; the corner runs add the transistor .ac for the agreemen
 
 Outside CI (each record names its run):
 - docs/mismatch-transistor.md (`make mismatch-transistor`): the whole circuit's own calibration
-  on the same 20 seeds (the calibrated command, commit 102cb80) against the model bench's samples
-  of the CI run above: the codes agree in 20 of 20 samples, cutoff sigma 1.74 % (transistor) and
+  on the same 20 seeds (the calibrated command, as the bench was then, commit 102cb80) against the
+  model bench's samples of the CI run of commit 4b67719: the codes agree in 20 of 20 samples, cutoff sigma 1.74 % (transistor) and
   1.77 % (model), model within -0.28 to +0.15 % of the transistor cutoff.
 - docs/model-records.md (`make model-records`): an ECG-like record through the model's signal
   path against an ideal Butterworth, and the cutoff at every code. Its runs are of the previous
@@ -117,7 +117,9 @@ Outside CI (each record names its run):
 The last whole run (CI above) ends SIGNOFF PASS laoris and SIGNOFF PASS gm_cell: every locked row
 is met at its corners and samples. Still open, and listed in signoff/pending with their figures:
 the specification's later 40 Hz range and two of its conventions not built yet (the project's own
-layout-rule script, the review table in doc/design_review.rst), and the design's own budget lines.
+layout-rule script, the review table in doc/design_review.rst), the design review's faults whose
+fix or test is not built yet (among them the filter decks' unchecked operating points and the
+model's own noise), CI's cost, and the design's own budget lines.
 
 ![calibration then a 150 Hz tone](docs/calibration.png)
 
@@ -153,19 +155,28 @@ holds each figure to the specification's locked limits (signoff/laoris.limits.to
 copy of the locked file). Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF
 OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-CI (`.ci/run`, which calls `make test`) took 35 min 42 s (2142 s) on 8 cores on a clean clone
-(2026-12-25, commit 4b67719): SIGNOFF PASS gm_cell, SIGNOFF PASS laoris; the table above is from
-that run. A second clean-clone run after the documents changed (commit a73adbc) took 31 min 3 s
-(1863 s), and a third on commit 29317e1 29 min 32 s (1772 s), with the same verdicts. The
-first two are over the 30 minutes that CI aims at and the third is just inside it, so the run's
-time stands as an open item (ci_time). The model bench's 23 runs took about 122 and 100 core-minutes of the two runs (each
-run's wall time on the loaded machine, summed): a sample run 3.1-8.3 min and a corner run 4.6-6.2
-min there, against about 4.4 and 5.5 min side by side in development runs and a goal of about 2
-and 6 min. Most of a run is two decks: the DC sweep
-for G and nbias (100-145 s, about ten of its points fall to gmin stepping) and the window's
-transient at steps of at most 1 us (110-200 s, run twice where the window's terms move the
-model's code, 7 of 20 samples). The benches listed before it (calibration, calibrated, startup)
-start first, so the model runs fill the cores behind them and set the run's end.
+CI (`.ci/run`, which calls `make test`) took 27 min 57 s (1677 s) on 8 cores on a clean clone
+with an empty HOME (2026-12-25, commit 2047113) and printed 201.2 core-minutes (its children's user
+and system time): SIGNOFF PASS gm_cell, SIGNOFF PASS laoris; the table above is from that run,
+and every figure in it is the same as in the earlier clean-clone run of commit 4b67719. By line
+of the budget, each run's wall time on the loaded machine, summed (a little above its CPU time):
+
+| line | runs | minutes, summed | budget |
+|---|---|---|---|
+| whole-circuit calibration and tone (calibration, tone deck) | 3 | 41.3 (13.5-14.2 a corner) | 30 |
+| filter decks at the code (calibration: ac, ac32, thd, noise) | 12 | 34.4 (0.4-5.1 a deck) | 15 |
+| model bench | 23 | 110.3 of ngspice (corner runs and samples) | 80 |
+| startup | 3 | 15.0 | 10 |
+| the rest (block benches, flow, logic, planted faults) | | about 21 | 15 |
+| measured total (`times`) | | 201.2 | 150 |
+
+The calibration bench's chain (its tone deck, then its four decks side by side) took 15.4-19.1
+min a corner. CI's budget of 150 core-minutes is missed (open item ci_time): on a 2-core machine
+this run needs at least about 100 min against CI's 120.
+
+`make demo` on a clean clone with an empty HOME (builds the SAR and the layout, then the
+calibration bench at tt): 15 min 50 s (950 s) on 8 cores, matplotlib's install included (commit
+2047113); it prints the bench's figures and rows and writes build/demo/calibration.png.
 
 ## Layout of the project
 

@@ -77,7 +77,9 @@ at tt, extracted; development run of commit 082df12's netlists, drawn by benches
 ## Figures of the specification
 
 From the whole `signoff run signoff/laoris.toml` in CI (`.ci/run` on a clean clone, 2026-12-25,
-commit 4b67719, 35 min 42 s on 8 cores).
+commit 2047113, 27 min 57 s on 8 cores; every figure below is the same as in the earlier clean-clone
+run of commit 4b67719). The calibration bench runs the whole circuit's calibration with the tone
+and then, at the code that this run found, the filter's .ac, THD and noise decks.
 
 | row | limit | tt | ss_cold | ff_hot | bench | on |
 |---|---|---|---|---|---|---|
@@ -117,7 +119,7 @@ break-before-make latch, which cal_en holds.
 | the transistor .ac at that code | | 148.7 Hz | 148.3 Hz | 144.8 Hz | extracted |
 | mismatch_cutoff: model.fc_hz over 20 fixed seeds at tt | 138-162 Hz every sample | 143.5-153.3 Hz, 20 of 20, sigma 1.77 % | | | model |
 
-From the model bench in the same CI run (commit 4b67719, extracted gm_cell). Each run measures the
+From the model bench in the same CI run (commit 2047113, extracted gm_cell). Each run measures the
 model's parameters on its own draw of the whole circuit, with nbias and the cells' outputs held:
 
 | parameter at the model's code | tt | ss_cold | ff_hot | over 20 seeds at tt |
@@ -152,7 +154,7 @@ on parameters from the extracted transistors; `make model-records`).
 
 ## Untrimmed cutoff
 
-At code 32 (no clock, or before calibration), from the calibrated command's .ac at code 32 in the
+At code 32 (no clock, or before calibration), from the calibration bench's .ac at code 32 in the
 same CI run (extracted): 185.3 Hz at tt, 184.9 at ss_cold, 184.8 at ff_hot. Reported, not gated.
 The whole circuit with the SAR never clocked (`make no-clock`, benches/no_clock.spice; the clock
 makes one pulse while rst_n is low and none after): code 32 (b5 high, b4..b0 low), cal_en and
@@ -173,8 +175,10 @@ calibrate).
 signoff/pending lists what is still open, each with its figure; CI prints it. The locked rows are
 all met in CI (SIGNOFF PASS laoris and gm_cell). Open: the later 40 Hz range, two conventions of
 the specification not built yet (the project's own layout-rule script, the review table in
-doc/design_review.rst), and the design's own budget lines (the 3 % cutoff budget, the cell's
-linear range, its flicker corner, leakage with bias off). Four planted faults (a floating CM load
+doc/design_review.rst), the design review's faults whose fix or test is not built yet (among
+them the filter decks' operating points, not yet checked against the run's settled bias, and the
+model's own noise), CI's cost (201.2 core-minutes against 150), and the design's own budget lines
+(the 3 % cutoff budget, the cell's linear range, its flicker corner, leakage with bias off). Four planted faults (a floating CM load
 in the filter, an untrimmed C_R unit, the SAR's window one period short, a crossed unit in the
 gm_cell's layout) are each caught in the CI run (review table, "Planted faults"). The release
 bars (`signoff run signoff/laoris.toml --release`) were run once before the model bench was in CI

@@ -658,3 +658,16 @@ points that fall to gmin stepping (100-145 s), and deck w's transient runs at st
 1 us (110-200 s) and is repeated in 7 of 20 samples where the window's terms move the code.
 Fix: not yet. Raising or lowering deck g's iteration limit (itl2 400, 25, 10) saved at most 16 %
 or cost three times more (tt, sample 1). Open item ci_time.
+
+## 2026-12-25 CI: the locked cutoff, THD and noise rows named a bench that did not print them
+Seen: with the locked limits copied as they now stand, the cutoff, thd and noise rows read
+calibration.fc_hz, calibration.thd_pct and calibration.noise_uvrms, which the calibration deck did
+not print; with the older copy, signoff's lock check failed.
+Cause: two benches calibrated the whole circuit at each corner. The filter's figures at its code
+came from the second (the calibrated command), which ran a 4 ms calibration of its own before its
+.ac, THD and noise decks.
+Fix: one command bench, calibration (benches/calibration.py): the tone deck (the calibration, then
+the 150 Hz tone to 20 ms), then the .ac at its code and at 32, THD and noise decks side by side at
+the code it found. Every figure of the three corners is the same to its printed digits as in the
+earlier clean-clone run (commit 4b67719 against commit 2047113); the bench's chain took 15.4-19.1
+min a corner, and CI 201.2 core-minutes (27 min 57 s on 8 cores).
