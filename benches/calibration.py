@@ -31,7 +31,8 @@ sys.path.insert(0, HERE)
 import laoris_meas as lm  # noqa: E402
 
 OSDI = ["psp103", "psp103_nqs", "r3_cmc", "mosvar"]
-TIMEOUT_S = {"tone": 3000, "ac": 600, "ac32": 600, "thd": 1200, "noise": 600}
+# the tone deck and the longest deck after it fit the bench's 60 minutes in signoff/laoris.toml
+TIMEOUT_S = {"tone": 2400, "ac": 600, "ac32": 600, "thd": 1200, "noise": 600}
 
 
 def env(name):
