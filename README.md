@@ -158,7 +158,9 @@ OPEN means that everything that failed stands in signoff/pending, which CI print
 CI (`.ci/run`, which calls `make test`) took 27 min 57 s (1677 s) on 8 cores on a clean clone
 with an empty HOME (2026-12-25, commit 2047113) and printed 201.2 core-minutes (its children's user
 and system time): SIGNOFF PASS gm_cell, SIGNOFF PASS laoris; the table above is from that run,
-and every figure in it is the same as in the earlier clean-clone run of commit 4b67719. By line
+and every figure in it is the same as in the earlier clean-clone run of commit 4b67719. A second
+clean-clone run, of commit 42a6f55 (the tone deck's time-out and the open list's text changed), took
+27 min 47 s (1667 s) and printed 200.5 core-minutes, with the same verdicts and figures. By line
 of the budget, each run's wall time on the loaded machine, summed (a little above its CPU time):
 
 | line | runs | minutes, summed | budget |
