@@ -49,7 +49,7 @@ cut; their figures below are from the redesign's run where it re-measured them.
 | R28 figures in circuit comments go stale | a pass over circuits/: a comment gives a device's reason; measured figures live in the datasheet with their run | done: the run figures in the headers and beside devices (G per corner, G ratios, noise and 1/f corner, G sigma, compression, phase margins, comparator lag, offset and start-up, break-before-make gap, inoise) removed or replaced by the bound they are sized for; no device line changed (the planted faults' patches regenerated for the new context) |
 | R37 CI costs about 400 core-minutes | .ci/run prints its children's user and system time; the README records them by line of the budget | 201.2 core-minutes, 27 min 57 s on 8 cores (signoff run); the 150 core-minute budget is missed (open item ci_time, with the lines) |
 | R39 `make demo` fails on a clean clone | `make demo` in a fresh clone with an empty HOME | works: 950 s on 8 cores, code 21, cutoff 148.7 Hz (extracted gm_cell), build/demo/calibration.png written (commit 2047113; the target now builds the layout too) |
-| R42 merging puts the decks behind the 20 ms transient | the calibration command bench: the tone deck, then the .ac, THD and noise decks side by side at its code; its `minutes` (60) set from the measured chain | chain 19.1 / 18.7 / 15.4 min at tt / ss_cold / ff_hot (tone deck 13.5-14.2 min, longest deck 5.1 min; signoff run); the tone deck's own time-out 2400 s and the 20-minute THD deck's fit the 60; the tone still ends at 20 ms |
+| R42 merging puts the decks behind the 20 ms transient | the calibration command bench: the tone deck, then the .ac, THD and noise decks side by side at its code; its `minutes` (60) set from the measured chain | chain 19.1 / 18.7 / 15.4 min at tt / ss_cold / ff_hot (tone deck 13.5-14.2 min, longest deck 5.1 min; signoff run); the tone deck's time-out (2400 s) and the THD deck's (1200 s) add up to the bench's 60 minutes; the tone still ends at 20 ms |
 | U1 conditions of use unstated | datasheet, README: the gain's tone named (150 Hz, 100 mVpp differential); inputs characterised to 100 mVpp; cutoff held at the last search's temperature, recal after it moves | documents only; no run |
 
 ## Cases from the second review of the plan
